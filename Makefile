@@ -1,0 +1,30 @@
+# Ticos build and checks
+
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONVERTER_BENCHES := steady1 steady10 steady20 steady30 rising
+
+.PHONY: all typ mc pytest test clean
+
+all: cosim
+
+include rtl/rtl.mk
+
+typ: cosim
+	$(SIGNOFF) sim signoff/ticos.toml $(CONVERTER_BENCHES) --corner typ
+
+mc: cosim
+	$(SIGNOFF) sim signoff/ticos.toml cal --samples 30
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration is run whole; the last line of each is its verdict.
+test: cosim pytest
+	@status=0; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,91 @@
+* Ticos converter bench body
+
+.include ../cells/ticos.spice
+
+* supplies through their source impedance
+vpvdd_src pvdd_src 0 {vdd}
+rpvdd pvdd_src pvdd_pin 0.05
+cpvdd pvdd_pin pvdd_dec 1u
+resr_pvdd pvdd_dec 0 10m
+vpvdd_meas pvdd_pin pvdd 0
+
+vavdd_src avdd_src 0 {vdd}
+ravdd avdd_src avdd_pin 10
+cavdd avdd_pin 0 100n
+vavdd_meas avdd_pin avdd 0
+
+vvddl_src vddl_src 0 {vddl}
+rvddl vddl_src vddl_pin 10
+cvddl vddl_pin 0 100n
+vvddl_meas vddl_pin vddl 0
+
+* reference, bias, calibration level
+vref_src vref_src 0 1.2
+rref vref_src vref 1k
+ibias_src ibias_supply ibias 1u
+vibias_supply ibias_supply 0 {vdd}
+cibias ibias 0 1p
+vcal_src vcal_src 0 -15m
+rcal vcal_src vcal 1k
+
+* clock and reset at vddl level
+vclk_src clk_src 0 pulse(0 {vddl} 0.5u 2n 2n 498n 1u)
+rclk clk_src clk 100
+vrst_src rst_src 0 pwl(0 0 1u 0 1.002u {vddl})
+rrst rst_src rst_n 100
+
+* filter and load
+vil sw sw_l 0
+lout sw_l lmid 1u
+rl lmid vout 0.1
+cout vcap 0 10u
+resr vout vcap 10m
+vload_meas vout vout_load 0
+iload vout_load 0 {iload}
+
+xdut pvdd avdd 0 vddl sw vout vref ibias vcal clk rst_n done cal_fault trim4 trim3 trim2
++ trim1 trim0 ticos
+cdone done 0 5f
+cfault cal_fault 0 5f
+ctrim4 trim4 0 5f
+ctrim3 trim3 0 5f
+ctrim2 trim2 0 5f
+ctrim1 trim1 0 5f
+ctrim0 trim0 0 5f
+
+* The run starts from the initial conditions, because the operating point of the
+* whole converter does not converge and its fallback costs a minute. Supplies and
+* the output start charged, every inner node at 0 V, ahead of the reset release.
+.ic v(vcap)={vstart} v(vout)={vstart} v(sw)={vstart} v(sw_l)={vstart} v(lmid)={vstart}
++ v(pvdd_dec)={vdd} v(pvdd_pin)={vdd} v(avdd_pin)={vdd} v(vddl_pin)={vddl}
+
+* With reltol above 1e-4 the run stops at the first turn-off. ngspice cuts trtol to 1
+* where XSPICE devices are present, which doubles the time points of every pulse, so
+* xtrtol puts the default back.
+.options method=gear reltol=1e-4 xtrtol=7 abstol=1e-10 vntol=1e-5
+
+.tran 0.1n {tstop} 0 50n uic
+.control
+set num_threads=1
+save v(vout) v(vcap) v(pvdd) v(avdd) v(vddl) v(sw) v(done) v(cal_fault)
+save vpvdd_meas#branch vavdd_meas#branch vvddl_meas#branch vload_meas#branch vil#branch
+save v(xdut.run_h) v(xdut.eout) v(xdut.startp) v(xdut.ng)
+run
+
+* vectors for converter_figures.py
+let vpvdd = v(pvdd)
+let ipvdd = i(vpvdd_meas)
+let vavdd = v(avdd)
+let iavdd = i(vavdd_meas)
+let vvddl = v(vddl)
+let ivddl = i(vvddl_meas)
+let iload = i(vload_meas)
+let il = i(vil)
+let run = v(xdut.run_h)
+let eout = v(xdut.eout)
+let startp = v(xdut.startp)
+let ng = v(xdut.ng)
+write converter.raw vout vcap iload il vpvdd ipvdd vavdd iavdd vvddl ivddl run eout startp ng
+echo "view: schematic netlists, zero comparator not drawn"
+rusage all
+.endc

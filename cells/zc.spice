@@ -1,0 +1,138 @@
+* Zero comparator: 3:2 PMOS pair near ground, steered trim, folded cascode and CS stage
+.subckt zc sw vcal sel t4 t3 t2 t1 t0 zout wake ib avdd vss
+
+* wake and select logic
+xmwbp wb wake avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; small logic inverter
+xmwbn wb wake vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; small logic inverter
+xmselbp selb sel ib avdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; high level from ib, one diode below avdd, so the switch oxide stays within rating at sw = -0.7 V
+xmselbn selb sel vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; small logic inverter
+xmselxp selx sel avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; small logic inverter
+xmselxn selx sel vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; small logic inverter
+xmselap sela selx avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; small logic inverter
+xmselan sela selx vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; small logic inverter
+
+* input switches
+xmssw sw selb inp vss sg13_hv_nmos w=20u l=0.45u ng=2 as=6p ad=3p ps=41.2u pd=20.6u  ; low resistance into the pair gates
+xmscal vcal sela inp vss sg13_hv_nmos w=20u l=0.45u ng=2 as=6p ad=3p ps=41.2u pd=20.6u  ; same as the sw switch
+
+* reference and gated mirrors
+xmref ib ib avdd avdd sg13_hv_pmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; 1 uA diode, unit of every PMOS mirror
+xmtail ntail ib avdd avdd sg13_hv_pmos w=48u l=2u ng=6 as=9.6p ad=7.2p ps=66.4u pd=49.8u  ; tail, 24 units
+xmtailw tail wb ntail avdd sg13_hv_pmos w=20u l=0.4u ng=2 as=6p ad=3p ps=41.2u pd=20.6u  ; wake switch, drain side to keep ib quiet
+xmnfd nnfd ib avdd avdd sg13_hv_pmos w=40u l=2u ng=4 as=9p ad=6p ps=61.8u pd=41.2u  ; feeds the NMOS diode, 20 units for a quick wake
+xmnfdw nb wb nnfd avdd sg13_hv_pmos w=10u l=0.4u ng=1 as=3p ad=3p ps=20.6u pd=20.6u  ; wake switch
+xmcfd ncfd ib avdd avdd sg13_hv_pmos w=10u l=2u ng=1 as=3p ad=3p ps=20.6u pd=20.6u  ; feeds the cascode bias, 5 units
+xmcfdw ncas wb ncfd avdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; wake switch
+xmnd nb nb vss vss sg13_hv_nmos w=24u l=2u ng=4 as=5.4p ad=3.6p ps=37.8u pd=25.2u  ; NMOS diode, 4 units, wide for headroom
+xmcb ncas ncas vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; weak diode sets the fold nodes near 0.3 V
+
+* base pair, 2 units on the input, 3 on ground
+xmia1 fa inp tail tail sg13_hv_pmos w=60u l=0.4u ng=8 as=11.25p ad=9p ps=78u pd=62.4u  ; input-side unit
+xmia2 fa inp tail tail sg13_hv_pmos w=60u l=0.4u ng=8 as=11.25p ad=9p ps=78u pd=62.4u  ; input-side unit
+xmib1 fb vss tail tail sg13_hv_pmos w=60u l=0.4u ng=8 as=11.25p ad=9p ps=78u pd=62.4u  ; ground-side unit
+xmib2 fb vss tail tail sg13_hv_pmos w=60u l=0.4u ng=8 as=11.25p ad=9p ps=78u pd=62.4u  ; ground-side unit
+xmib3 fb vss tail tail sg13_hv_pmos w=60u l=0.4u ng=8 as=11.25p ad=9p ps=78u pd=62.4u  ; ground-side unit
+
+* steered trim fingers
+* finger 4
+xmt4p t4b t4 ib avdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; high level from ib, as for selb
+xmt4n t4b t4 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; small logic inverter
+xmf4_0 d4 g4 tail tail sg13_hv_pmos w=8u l=0.8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; trim unit, long for a monotonic carry
+xmf4_1 d4 g4 tail tail sg13_hv_pmos w=8u l=0.8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; trim unit, long for a monotonic carry
+xmf4_2 d4 g4 tail tail sg13_hv_pmos w=8u l=0.8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; trim unit, long for a monotonic carry
+xmf4_3 d4 g4 tail tail sg13_hv_pmos w=8u l=0.8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; trim unit, long for a monotonic carry
+xmf4_4 d4 g4 tail tail sg13_hv_pmos w=8u l=0.8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; trim unit, long for a monotonic carry
+xmf4_5 d4 g4 tail tail sg13_hv_pmos w=8u l=0.8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; trim unit, long for a monotonic carry
+xmf4_6 d4 g4 tail tail sg13_hv_pmos w=8u l=0.8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; trim unit, long for a monotonic carry
+xmf4_7 d4 g4 tail tail sg13_hv_pmos w=8u l=0.8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; trim unit, long for a monotonic carry
+xmf4_8 d4 g4 tail tail sg13_hv_pmos w=8u l=0.8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; trim unit, long for a monotonic carry
+xmf4_9 d4 g4 tail tail sg13_hv_pmos w=8u l=0.8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; trim unit, long for a monotonic carry
+xmf4_10 d4 g4 tail tail sg13_hv_pmos w=8u l=0.8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; trim unit, long for a monotonic carry
+xmf4_11 d4 g4 tail tail sg13_hv_pmos w=8u l=0.8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; trim unit, long for a monotonic carry
+xmf4_12 d4 g4 tail tail sg13_hv_pmos w=8u l=0.8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; trim unit, long for a monotonic carry
+xmf4_13 d4 g4 tail tail sg13_hv_pmos w=8u l=0.8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; trim unit, long for a monotonic carry
+xmf4_14 d4 g4 tail tail sg13_hv_pmos w=8u l=0.8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; trim unit, long for a monotonic carry
+xmf4_15 d4 g4 tail tail sg13_hv_pmos w=8u l=0.8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; trim unit, long for a monotonic carry
+xmg4a g4 t4b inp vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; gate to input, light load
+xmg4b g4 t4 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; gate to ground
+xmd4a d4 t4b fa vss sg13_hv_nmos w=8u l=0.45u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; drain to input side
+xmd4b d4 t4 fb vss sg13_hv_nmos w=8u l=0.45u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; drain to ground side
+* finger 3
+xmt3p t3b t3 ib avdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; high level from ib, as for selb
+xmt3n t3b t3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; small logic inverter
+xmf3_0 d3 g3 tail tail sg13_hv_pmos w=8u l=0.8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; trim unit, long for a monotonic carry
+xmf3_1 d3 g3 tail tail sg13_hv_pmos w=8u l=0.8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; trim unit, long for a monotonic carry
+xmf3_2 d3 g3 tail tail sg13_hv_pmos w=8u l=0.8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; trim unit, long for a monotonic carry
+xmf3_3 d3 g3 tail tail sg13_hv_pmos w=8u l=0.8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; trim unit, long for a monotonic carry
+xmf3_4 d3 g3 tail tail sg13_hv_pmos w=8u l=0.8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; trim unit, long for a monotonic carry
+xmf3_5 d3 g3 tail tail sg13_hv_pmos w=8u l=0.8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; trim unit, long for a monotonic carry
+xmf3_6 d3 g3 tail tail sg13_hv_pmos w=8u l=0.8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; trim unit, long for a monotonic carry
+xmf3_7 d3 g3 tail tail sg13_hv_pmos w=8u l=0.8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; trim unit, long for a monotonic carry
+xmg3a g3 t3b inp vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; gate to input, light load
+xmg3b g3 t3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; gate to ground
+xmd3a d3 t3b fa vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; drain to input side
+xmd3b d3 t3 fb vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; drain to ground side
+* finger 2
+xmt2p t2b t2 ib avdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; high level from ib, as for selb
+xmt2n t2b t2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; small logic inverter
+xmf2_0 d2 g2 tail tail sg13_hv_pmos w=8u l=0.8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; trim unit, long for a monotonic carry
+xmf2_1 d2 g2 tail tail sg13_hv_pmos w=8u l=0.8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; trim unit, long for a monotonic carry
+xmf2_2 d2 g2 tail tail sg13_hv_pmos w=8u l=0.8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; trim unit, long for a monotonic carry
+xmf2_3 d2 g2 tail tail sg13_hv_pmos w=8u l=0.8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; trim unit, long for a monotonic carry
+xmg2a g2 t2b inp vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; gate to input, light load
+xmg2b g2 t2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; gate to ground
+xmd2a d2 t2b fa vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; drain to input side
+xmd2b d2 t2 fb vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; drain to ground side
+* finger 1
+xmt1p t1b t1 ib avdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; high level from ib, as for selb
+xmt1n t1b t1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; small logic inverter
+xmf1_0 d1 g1 tail tail sg13_hv_pmos w=8u l=0.8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; trim unit, long for a monotonic carry
+xmf1_1 d1 g1 tail tail sg13_hv_pmos w=8u l=0.8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; trim unit, long for a monotonic carry
+xmg1a g1 t1b inp vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; gate to input, light load
+xmg1b g1 t1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; gate to ground
+xmd1a d1 t1b fa vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; drain to input side
+xmd1b d1 t1 fb vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; drain to ground side
+* finger 0
+xmt0p t0b t0 ib avdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; high level from ib, as for selb
+xmt0n t0b t0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; small logic inverter
+xmf0_0 d0 g0 tail tail sg13_hv_pmos w=8u l=0.8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; trim unit, long for a monotonic carry
+xmg0a g0 t0b inp vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; gate to input, light load
+xmg0b g0 t0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; gate to ground
+xmd0a d0 t0b fa vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; drain to input side
+xmd0b d0 t0 fb vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; drain to ground side
+
+* folded cascode
+xmska fa nb vss vss sg13_hv_nmos w=60u l=2u ng=10 as=10.8p ad=9p ps=75.6u pd=63u  ; fold sink, 2.5 diodes, low gm for a small offset share
+xmskb fb nb vss vss sg13_hv_nmos w=60u l=2u ng=10 as=10.8p ad=9p ps=75.6u pd=63u  ; fold sink, 2.5 diodes, low gm for a small offset share
+xmca ya ncas fa vss sg13_hv_nmos w=20u l=0.5u ng=2 as=6p ad=3p ps=41.2u pd=20.6u  ; cascode, short for speed
+xmcb2 o1 ncas fb vss sg13_hv_nmos w=20u l=0.5u ng=2 as=6p ad=3p ps=41.2u pd=20.6u  ; cascode, short for speed
+xmla ya ya avdd avdd sg13_hv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; load diode, long for a small offset share
+xmlb o1 ya avdd avdd sg13_hv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; load mirror, long for a small offset share
+
+* common-source stage
+xmcs1 x o1 avdd avdd sg13_hv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; copy of the load, two at twice its current trip at ya
+xmcs2 x o1 avdd avdd sg13_hv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; copy of the load, two at twice its current trip at ya
+xmcsn x nb vss vss sg13_hv_nmos w=84u l=2u ng=14 as=14.4p ad=12.6p ps=100.8u pd=88.2u  ; sink, 3.5 diodes, centres the mid-code threshold near 15 mV
+xmgain o1 avdd ya vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  ; triode resistor near 80 kohm, limits the first-stage gain for speed
+xmclp o1 o1 ya ya sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; clamps o1 one threshold below ya to cut the swing
+xmso o1 wake avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; asleep: holds the CS stage off
+xmsx x wake avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; asleep: output low
+
+* output buffer
+xmi1p x1 x avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; small first stage
+xmi1n x1 x vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; small first stage
+xmi2p x2 x1 avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; x2 taper
+xmi2n x2 x1 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; x2 taper
+xmi3p zout x2 avdd avdd sg13_hv_pmos w=8u l=0.4u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; drives the next stage and wire
+xmi3n zout x2 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; drives the next stage and wire
+
+* wire loads
+cw_inp inp vss 20f ; input net across the pair and fingers
+cw_tail tail vss 10f ; tail across the pair
+cw_fa fa vss 10f ; fold node across the fingers
+cw_fb fb vss 10f ; fold node across the fingers
+cw_o1 o1 vss 3f ; local
+cw_x x vss 2f ; local
+cw_ib ib vss 10f ; bias line
+cw_nb nb vss 5f ; bias line
+.ends zc

@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in
+it. They worked concrete cases through it by hand and reported the faults they
+could show. A second reading of the plan added three more cases (S1 to S3).
+The table keeps each failing case, its severity, the fix and the test or run
+that covers it now. Where a case is not covered yet, the reason is given and
+the case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The peak and zero comparators start each phase in the state that ends
+       it, so an edge-read comparator ends the charge as it starts, and the
+       discharge ends at once with the current left in the body diode.
+     - high
+     - Blanking taps from the delay units (``tblank``, about 24 ns), longer
+       than each comparator's recovery and shorter than the earliest
+       crossing, then level reading in ``ctrl``.
+     - Rows ``pc_recovery`` (2.1 V to 40 mV) and ``zc_recovery`` (3.2 V to
+       -45 mV) against ``ton_blanking`` at every corner, ``ctrl_sequence``
+       for the level reads, and ``efficiency_1ma`` on the converter.
+   * - R2
+     - A rising state with a fixed discharge slot runs away below about 0.7 V
+       of output.
+     - high
+     - No fixed slot. A charge never starts before the zero comparator has
+       ended the discharge, so each pulse starts from zero current.
+     - ``ctrl_sequence`` checks that no charge starts before the discharge
+       ends. The ``rising`` bench (10 mA from 1.0 V) runs the rising state.
+       Not run yet: the start from 0 V on transistors at the fast corner and
+       the soft start on the model, which is not built.
+   * - R3
+     - A failed calibration still asserts ``run`` with a rail code, which
+       reverses current or wastes efficiency.
+     - high
+     - A search that ends on a rail, sees no change, or whose code does not
+       hold one LSB below and two LSBs above sets mid-code, raises
+       ``cal_fault`` and still starts.
+     - Benches ``cal_open_vcal``, ``cal_no_ibias`` and ``cal_avdd_ramp`` with
+       rows on ``cal_fault``, ``trim_code`` and ``run_high`` at every corner.
+       The logic's own bench is not built yet.
+   * - R4
+     - Fingers added to one side give a one-sided logarithmic range and a
+       residual near the whole window at 100 C.
+     - high
+     - Five binary fingers steered from one side of the pair to the other.
+     - ``zc_trim`` at slow and fast (every code, monotonic, largest step,
+       both ends of the range), and ``cal`` with 30 samples at three corners.
+   * - R5
+     - A starved inverter tripping at avdd/2 gives 68 ns at 2.5 V for 90 ns at
+       3.3 V, and 30 mA fails at the slow corner.
+     - medium
+     - Starved current from the bias, PMOS capacitors in inversion, trip
+       level from vref.
+     - Row ``ton_ontime`` at every corner and at 2.5 V and 3.3 V each, and
+       ``vout_mean_30ma`` at the slow corner.
+   * - R6
+     - The zero comparator's lead before zero current is about 36 ns at the
+       slow corner, while the comparator, logic and driver are slowest there.
+     - medium
+     - The path from ``zout`` to the NMOS gate is designed for the slow
+       corner.
+     - Row ``zero_to_gate_off`` (ctrl and driver) and ``zc_delay`` at every
+       corner. The converter benches print ``nmos_off_ma``, the inductor
+       current at each NMOS turn-off (worst case).
+   * - R7
+     - The trimmed threshold follows kT/q, and CI trims and measures at one
+       temperature.
+     - medium
+     - The datasheet states the drift and the condition for a new reset.
+     - Not covered yet. The crossing run (trim at 27 C, measure at -20 C and
+       100 C) and the datasheet are not built. Listed as ``zc_drift``.
+   * - R8
+     - CI time does not close, partly because the switch node rings through
+       the sleep zone.
+     - medium
+     - A damping switch from sw to vout, on whenever no phase is active.
+       Faults aimed at short block benches.
+     - Row ``sleep_ring``. The CPU time of every bench run is printed by
+       ``.ci/run``.
+   * - R9
+     - The charge per pulse in the plan's table was wrong (23 nC at 3.3 V).
+     - low
+     - Table recomputed.
+     - ``fsw_khz`` printed by ``steady10``. The model's agreement row waits
+       for the model.
+   * - S1
+     - If vddl is taken from vout, the converter can never start from 0 V.
+     - high
+     - The port table and the datasheet require vddl, clk and rst_n to be
+       valid before reset release and independent of vout.
+     - Stated in the README's port table. No simulation, because the case
+       follows from the shifters' required behaviour (``lshift_vddl_down``).
+   * - S2
+     - After a failed calibration the converter can lock with the NMOS on,
+       because only ``zout`` ends a discharge.
+     - high
+     - With ``cal_fault`` high, ``ctrl`` turns the NMOS off at the blanking
+       tap and ends the discharge phase at the 90 ns tap.
+     - ``ctrl_sequence`` checks the fault-mode sequence. Not run yet: the
+       converter from 0 V with ``zout`` stuck low. Listed as
+       ``fault_mode_start``.
+   * - S3
+     - The trim scales with absolute temperature while a Vth mismatch does
+       not, so a part trimmed at one end of the range leaves the 4 mV window
+       at the other, and the cal bench cannot see it.
+     - medium
+     - Not decided yet. Retrimming by at most one code against vcal in the
+       sleep zones is one way.
+     - Not covered yet. Listed as ``zc_drift_mismatch``.

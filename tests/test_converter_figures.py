@@ -1,0 +1,226 @@
+"""Known-answer tests of the converter figures."""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import converter_figures as figures  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def pulse_train(time, starts, width, high):
+    out = np.zeros_like(time)
+    for start in starts:
+        out[(time >= start) & (time < start + width)] = high
+    return out
+
+
+def synthetic(period=2e-6, cycles=8, il_off=None):
+    """A converter record with known figures.
+
+    run rises at 1 us, eout falls at 2 us (first sleep zone), charge starts
+    every period from 2.5 us. vout is 1.2 V plus a 10 mV peak-to-peak
+    triangle, the supplies are constant, so every figure has a closed form.
+    """
+    step = 1e-9
+    time = np.arange(0, 2.5e-6 + (cycles + 0.5) * period, step)
+    starts = 2.5e-6 + period * np.arange(cycles + 1)
+    phase = ((time - 2.5e-6) % period) / period
+    triangle = np.where(phase < 0.5, phase, 1 - phase) * 2 - 0.5
+    vout = 1.2 + 0.01 * triangle
+    data = {
+        "time": time,
+        "vout": vout,
+        "vcap": vout.copy(),
+        "iload": np.full_like(time, 10e-3),
+        "il": np.zeros_like(time),
+        "vpvdd": np.full_like(time, 3.3),
+        "ipvdd": np.full_like(time, 4e-3),
+        "vavdd": np.full_like(time, 3.3),
+        "iavdd": np.full_like(time, 20e-6),
+        "vvddl": np.full_like(time, 1.2),
+        "ivddl": np.full_like(time, 1e-6),
+        "run": np.where(time >= 1e-6, 3.3, 0.0),
+        "eout": np.where((time >= 1e-6) & (time < 2e-6), 3.3, 0.0),
+        "startp": pulse_train(time, starts, 100e-9, 3.3),
+        "ng": pulse_train(time, starts + 110e-9, 80e-9, 3.3),
+    }
+    if il_off is not None:
+        offs = starts + 190e-9
+        for index, off in enumerate(offs):
+            value = il_off[index % len(il_off)]
+            data["il"][(time > off - 5e-9) & (time < off + 5e-9)] = value
+    return data, starts
+
+
+def test_steady_known_answers():
+    data, starts = synthetic()
+    result = figures.steady_figures(data)
+    span = starts[-1] - starts[0]
+    assert result["cycles"] == 8
+    assert result["window_us"] == pytest.approx(1e6 * span, rel=1e-3)
+    assert result["fsw_khz"] == pytest.approx(500.0, rel=1e-3)
+    assert result["vout_mean_v"] == pytest.approx(1.2, abs=1e-4)
+    assert result["ripple_mv"] == pytest.approx(10.0, rel=1e-2)
+    assert result["regulation_error_pct"] == pytest.approx(100 * 0.005 / 1.2, rel=1e-2)
+    assert result["controller_ua"] == pytest.approx(20.0, rel=1e-3)
+    expected = 1.2 * 10e-3 / (3.3 * 4e-3 + 3.3 * 20e-6 + 1.2 * 1e-6)
+    assert result["efficiency_pct"] == pytest.approx(100 * expected, rel=2e-3)
+
+
+def test_frequency_follows_period():
+    fast, _ = synthetic(period=1e-6, cycles=8)
+    slow, _ = synthetic(period=2e-6, cycles=8)
+    ratio = figures.steady_figures(fast)["fsw_khz"] / figures.steady_figures(slow)["fsw_khz"]
+    assert ratio == pytest.approx(2.0, rel=1e-3)
+
+
+def test_window_starts_after_first_sleep_zone():
+    data, starts = synthetic()
+    data["eout"] = np.where((data["time"] >= 1e-6) & (data["time"] < 4e-6), 3.3, 0.0)
+    t0, t1, cycles = figures.cycle_window(data)
+    assert t0 == pytest.approx(starts[1], abs=2e-9)
+    assert t1 == pytest.approx(starts[-1], abs=2e-9)
+    assert cycles == 7
+
+
+def test_efficiency_counts_capacitor_energy():
+    data, _ = synthetic()
+    base = figures.steady_figures(data)["efficiency_pct"]
+    data["vcap"] = data["vcap"] + np.linspace(0, 0.01, data["time"].size)
+    assert figures.steady_figures(data)["efficiency_pct"] > base
+
+
+def test_controller_current_is_avdd_only():
+    data, _ = synthetic()
+    data["ipvdd"] = data["ipvdd"] * 2
+    assert figures.steady_figures(data)["controller_ua"] == pytest.approx(20.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [(-3e-3, 2e-3), (2e-3, -3e-3)])
+def test_nmos_off_current_takes_the_worst_both_orders(order):
+    data, _ = synthetic(il_off=order)
+    result = figures.steady_figures(data)
+    assert result["nmos_off_ma"] == pytest.approx(-3.0, rel=1e-6)
+    assert result["nmos_off_max_ma"] == pytest.approx(2.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_regulation_error_takes_the_larger_side(sign):
+    data, _ = synthetic()
+    index = data["time"].size // 2
+    data["vout"][index] = 1.2 + sign * 0.03
+    data["vout"][index + 200] = 1.2 - sign * 0.012
+    assert figures.steady_figures(data)["regulation_error_pct"] == pytest.approx(2.5, rel=1e-6)
+
+
+def test_edges_have_their_direction():
+    time = np.linspace(0, 4, 401)
+    signal = np.where((time > 1) & (time < 3), 1.0, 0.0)
+    assert figures.rising_edges(time, signal, 0.5) == pytest.approx([1.005], abs=0.01)
+    assert figures.falling_edges(time, signal, 0.5) == pytest.approx([2.995], abs=0.01)
+
+
+def test_too_few_cycles_fails():
+    data, _ = synthetic(cycles=2)
+    with pytest.raises(figures.MeasureError):
+        figures.steady_figures(data)
+
+
+def test_no_run_fails():
+    data, _ = synthetic()
+    data["run"] = np.zeros_like(data["time"])
+    with pytest.raises(figures.MeasureError):
+        figures.steady_figures(data)
+
+
+def test_missing_vector_fails():
+    data, _ = synthetic()
+    del data["ng"]
+    with pytest.raises(figures.MeasureError):
+        figures.steady_figures(data)
+
+
+def test_settle_time_known_answer():
+    time = np.linspace(0, 40e-6, 40001)
+    vout = np.where(time < 11e-6, 1.0, 1.2)
+    data = {"time": time, "vout": vout, "run": np.where(time >= 3e-6, 3.3, 0.0),
+            "vavdd": np.full_like(time, 3.3)}
+    assert figures.settle_time(data)["settle_us"] == pytest.approx(8.0, abs=0.01)
+
+
+def test_settle_needs_a_hold_before_the_end():
+    time = np.linspace(0, 20e-6, 20001)
+    vout = np.where(time < 18e-6, 1.0, 1.2)
+    data = {"time": time, "vout": vout, "run": np.where(time >= 3e-6, 3.3, 0.0),
+            "vavdd": np.full_like(time, 3.3)}
+    with pytest.raises(figures.MeasureError):
+        figures.settle_time(data)
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(figures.MeasureError):
+        figures.read_raw(tmp_path / "absent.raw")
+
+
+def test_garbled_raw_fails():
+    with pytest.raises(figures.MeasureError):
+        figures.read_raw(CASES / "garbled.raw")
+
+
+def test_truncated_raw_fails(tmp_path):
+    source = ngspice_raw(tmp_path)
+    blob = source.read_bytes()
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(blob[: len(blob) - 800])
+    with pytest.raises(figures.MeasureError):
+        figures.read_raw(cut)
+
+
+def ngspice_raw(folder):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = folder / "known.sp"
+    deck.write_text((CASES / "raw_known.sp").read_text())
+    subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, check=True,
+                   capture_output=True, timeout=120)
+    return folder / "known.raw"
+
+
+def test_reads_ngspice_raw(tmp_path):
+    data = figures.read_raw(ngspice_raw(tmp_path))
+    assert set(data) >= {"time", "ramp", "sine", "iramp"}
+    time = data["time"]
+    assert time[-1] == pytest.approx(1e-6, rel=1e-6)
+    assert np.interp(0.5e-6, time, data["ramp"]) == pytest.approx(0.5, rel=1e-3)
+    assert np.max(data["sine"]) == pytest.approx(2.0, rel=1e-2)
+    assert np.interp(0.5e-6, time, data["iramp"]) == pytest.approx(-0.5e-3, rel=1e-3)
+
+
+def test_duplicate_vector_names_fail(tmp_path):
+    deck = (CASES / "raw_known.sp").read_text().replace(
+        "write known.raw v(ramp) v(sine) iramp", "let sine = v(ramp)\nwrite known.raw v(sine) sine")
+    (tmp_path / "known.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "known.sp"], cwd=tmp_path, check=True,
+                   capture_output=True, timeout=120)
+    with pytest.raises(figures.MeasureError):
+        figures.read_raw(tmp_path / "known.raw")
+
+
+def test_main_prints_figures(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.main(["converter_figures.py", "steady"]) == 1
+    assert figures.main(["converter_figures.py", "nonsense"]) == 2
+    source = ngspice_raw(tmp_path)
+    os.replace(source, tmp_path / "converter.raw")
+    assert figures.main(["converter_figures.py", "steady"]) == 1
+    assert "vectors missing" in capsys.readouterr().err
