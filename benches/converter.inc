@@ -58,13 +58,16 @@ ctrim0 trim0 0 5f
 * the output start charged, every inner node at 0 V, ahead of the reset release.
 .ic v(vcap)={vstart} v(vout)={vstart} v(sw)={vstart} v(sw_l)={vstart} v(lmid)={vstart}
 + v(pvdd_dec)={vdd} v(pvdd_pin)={vdd} v(avdd_pin)={vdd} v(vddl_pin)={vddl}
++ v(xdut.pg)={vdd} v(xdut.ng)=0
 
 * With reltol above 1e-4 the run stops at the first turn-off. ngspice cuts trtol to 1
 * where XSPICE devices are present, which doubles the time points of every pulse, so
 * xtrtol puts the default back.
 .options method=gear reltol=1e-4 xtrtol=7 abstol=1e-10 vntol=1e-5
 
-.tran 0.1n {tstop} 0 50n uic
+* A step longer than 2 ns that lands on a comparator trip fails to converge in the
+* power stage, so the largest step is held at 2 ns.
+.tran 0.1n {tstop} 0 2n uic
 .control
 set num_threads=1
 save v(vout) v(vcap) v(pvdd) v(avdd) v(vddl) v(sw) v(done) v(cal_fault)

@@ -120,10 +120,18 @@ def logic_level(data):
 
 
 def run_start(data):
-    edges = rising_edges(data["time"], data["run"], logic_level(data))
+    """The rising edge of run after which it stays high to the end of the record.
+
+    A shifter can pulse run for a moment while the supplies settle at the start
+    of a run, so the first edge is not the end of the calibration.
+    """
+    level = logic_level(data)
+    edges = rising_edges(data["time"], data["run"], level)
     if edges.size == 0:
         raise MeasureError("run never rose: the calibration did not finish")
-    return float(edges[0])
+    if data["run"][-1] < level:
+        raise MeasureError("run is low at the end of the record")
+    return float(edges[-1])
 
 
 def cycle_window(data):

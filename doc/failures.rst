@@ -28,6 +28,13 @@ Time step too small at the first turn-off
 With ``reltol=1e-3`` the first steady run stopped with "timestep too small" at
 the end of the first charge phase, where the peak comparator and the on-time
 delay trip together. ``reltol=1e-4`` with gear integration runs through it. The
-``uic`` start then also needs the switch node and the inductor's ends in the
-initial conditions, because a step of 1.2 V across the inductor at the first
-time point stopped the run.
+``uic`` start then also needs the switch node, the inductor's ends and both
+power gates in the initial conditions, because a step of 1.2 V across the
+inductor, or a PMOS that starts on, stopped the run at the first time point.
+
+With the final zero comparator the run still stopped, at a different pulse in
+each trial, always where a comparator trips while the largest step had grown to
+5 to 10 ns. Looser tolerances, ``rshunt``, ``gmin``, trapezoidal integration
+and a first-order method did not help. Holding the largest step at 2 ns runs
+through every pulse, at about twice the CPU time of a free step. The time of
+each run is printed by CI.

@@ -130,6 +130,24 @@ def test_edges_have_their_direction():
     assert figures.falling_edges(time, signal, 0.5) == pytest.approx([2.995], abs=0.01)
 
 
+def test_run_pulse_before_calibration_is_ignored():
+    data, starts = synthetic()
+    time = data["time"]
+    data["run"] = np.where((time < 20e-9) | (time >= 1e-6), 3.3, 0.0)
+    data["eout"] = np.where((time < 20e-9) | ((time >= 1e-6) & (time < 2e-6)), 3.3, 0.0)
+    data["startp"] = data["startp"] + np.where(time < 20e-9, 3.3, 0.0)
+    t0, _, cycles = figures.cycle_window(data)
+    assert t0 == pytest.approx(starts[0], abs=2e-9)
+    assert cycles == 8
+
+
+def test_run_low_at_the_end_fails():
+    data, _ = synthetic()
+    data["run"][-10:] = 0.0
+    with pytest.raises(figures.MeasureError):
+        figures.steady_figures(data)
+
+
 def test_too_few_cycles_fails():
     data, _ = synthetic(cycles=2)
     with pytest.raises(figures.MeasureError):
