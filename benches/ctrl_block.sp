@@ -174,5 +174,6 @@ let damp_lead_ns = (t_pon1 - t_damp1)*1e9
 meas tran i_idle avg i(vavdd) from=660n to=695n
 let ctrl_idle_na = -i_idle*1e9
 print ctrl_errors zout_to_non_ns zout_to_ng_ns damp_lead_ns ctrl_idle_na
+rusage all
 .endc
 .end

@@ -61,5 +61,6 @@ let ng_rise_ns = ng_rise*1e9
 let ng_fall_ns = ng_fall*1e9
 let drive_nj = -q_drv*vp*1e9
 print dead_pn_ns dead_np_ns non_to_ng_ns pon_to_pg_ns pg_fall_ns pg_rise_ns ng_rise_ns ng_fall_ns drive_nj
+rusage all
 .endc
 .end

@@ -47,5 +47,6 @@ echo "ec_current_ua = $&ec_current_ua"
 meas tran trise when v(eout)=half rise=1 from=1.9u
 let ec_delay_ns = 1e9*(trise-2.001u)
 echo "ec_delay_ns = $&ec_delay_ns"
+rusage all
 .endc
 .end

@@ -64,5 +64,6 @@ meas tran tstep when v(sw)=v(pvdd)-$thr_s fall=1 from=690n
 meas tran trise when v(pout)=half rise=1 from=690n
 let pc_delay_ns = 1e9*(trise-tstep)
 echo "pc_delay_ns = $&pc_delay_ns"
+rusage all
 .endc
 .end

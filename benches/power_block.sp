@@ -99,5 +99,6 @@ meas tran t_free_hi when v(sw6)=1.25 cross=last
 meas tran t_free_lo when v(sw6)=1.15 cross=last
 let ring_undamped_ns = (max(t_free_hi, t_free_lo) - 85n)*1e9
 print rp_ohm rn_ohm rdamp_ohm qg_p_nc qg_n_nc cg_p_pf cg_n_pf csw_pf z0_ohm ring_damped_ns ring_undamped_ns
+rusage all
 .endc
 .end

@@ -44,5 +44,6 @@ let ton_repeat_ns = (t_end3 - t_start3)*1e9
 let ton_current_ua = -q_active/(t_stop - t_start)*1e6
 let idle_current_ua = -i_idle*1e6
 print ton_ns tblank_ns reset_ns ton_repeat_ns ton_current_ua idle_current_ua
+rusage all
 .endc
 .end

@@ -81,5 +81,6 @@ meas tran tcross when v(sw)=$swtrip_s rise=1 from=600n
 meas tran trise when v(zout)=half rise=1 from=600n
 let zc_delay_ns = 1e9*(trise-tcross)
 echo "zc_delay_ns = $&zc_delay_ns"
+rusage all
 .endc
 .end

@@ -70,5 +70,6 @@ echo "zc_code0_mv = $&zc_code0_mv"
 echo "zc_code16_mv = $&zc_code16_mv"
 echo "zc_code31_mv = $&zc_code31_mv"
 echo "zc_monotonic = $&zc_monotonic"
+rusage all
 .endc
 .end

@@ -38,3 +38,76 @@ each trial, always where a comparator trips while the largest step had grown to
 and a first-order method did not help. Holding the largest step at 2 ns runs
 through every pulse, at about twice the CPU time of a free step. The time of
 each run is printed by CI.
+
+Converter stops at the slow and fast corners
+--------------------------------------------
+
+The same runs that pass at the typical corner stop with "timestep too small" at
+the slow corner, at the first pulses after the calibration (10.6 to 12.2 us),
+and at the fast corner at the first time point, where the inductor current
+cannot be solved. A 1 ns step limit and a stricter truncation tolerance did not
+carry the slow run through, and a shorter first step did not start the fast
+one. This is open, and the corner rows stand in ``signoff/pending``.
+
+Calibration missed a comparator that woke up late
+-------------------------------------------------
+
+With the fault rule of the plan alone (a rail code or no change), a reset
+released while avdd still ramps ended on code 3 with ``cal_fault`` low, because
+the comparator started to work partway through the search. After the search the
+logic now tests the found code one LSB below (``zout`` must be low) and two
+LSBs above (``zout`` must be high), and a failed test gives mid-code and
+``cal_fault``. To fit the checks in time, ``zout`` is sampled on the falling
+clock edge, so the comparator settles for half a clock.
+
+Up shifter leaker
+-----------------
+
+A single long PMOS leaker that holds the up shifter's output low with vddl
+absent drew 1 uA while the input was high, and two diodes in series were too
+weak to flip the latch at the slow corner. One diode with a feedback NMOS that
+completes the flip draws 0.4 to 37 nA, and the output falls within 0.8 us of
+vddl collapsing.
+
+Delay unit
+----------
+
+The first on-time after a long idle was 73.6 ns and a repeat 80 ns, because the
+switched mirrors' drain swings kicked the high-impedance reference diode. The
+trip detectors now have their own switched long-channel bias, and the mirror
+gate area is small, so a first and a repeated pulse agree within 0.3 ns. A weak
+comparator tail at 2.5 V gave 100.6 ns against 95.5 ns at 3.3 V, which a
+stronger tail and a smaller capacitor fixed.
+
+Driver and control
+------------------
+
+The sense and chain delays alone gave almost no dead zone, so two loaded delay
+stages were added on each side. ``damp`` pulsed high for about 1 ns between
+one discharge and the next charge in the rising state. Four plain inverters on
+the end of the discharge were too short, and long-channel inverters moved the
+glitch to the other edge. The delay now ends in a NOR with the undelayed
+discharge latch.
+
+Comparators
+-----------
+
+- The peak comparator's cascode bias sat at 0.28 V because a 20 uA pull went
+  into a weak PMOS diode. A diode from avdd with a 5 uA feed fixed it and also
+  brought the wake-up from 24 ns to 9 ns.
+- The zero comparator's pair ran in moderate inversion and gave 27.5 mV at
+  mid-code. A larger W/L per unit of current brought it to 17 mV at typical.
+- The zero comparator's first stage swung about 1.8 V, so its ramp delay was
+  60 ns. A clamp and a triode NMOS that limits the first-stage gain brought it
+  under 17 ns. A PMOS version of that resistor lost its drive at the slow
+  corner and was replaced by an NMOS with its gate at avdd.
+- With the low first-stage gain, one extra sink unit moved the threshold by
+  15 mV. The common-source stage is now two copies of the load, every NMOS
+  mirror uses the same finger width, and mid-code is centred with the sink
+  ratio.
+- Trim units of W 2u, L 0.4u mismatched enough to make the code 15 to 16 step
+  non-monotonic in 5 of 30 samples at the slow corner. Units of W 8u, L 0.8u
+  are monotonic in 30 of 30.
+- The zero comparator drew 8.5 uA asleep after the select level was moved onto
+  the bias rail, because the next inverter crowbarred. The select line got its
+  own avdd buffer.
