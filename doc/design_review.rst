@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in
-it. They worked concrete cases through it by hand and reported the faults they
-could show. A second reading of the plan added three more cases (S1 to S3).
+Before any design work the plan went through a design review that worked
+concrete cases through it by hand and kept only the faults it could show. A
+second reading of the plan added three more cases (S1 to S3).
 The table keeps each failing case, its severity, the fix and the test or run
 that covers it now. Where a case is not covered yet, the reason is given and
 the case stands in ``signoff/pending``.
@@ -86,13 +86,16 @@ the case stands in ``signoff/pending``.
      - A damping switch from sw to vout, on whenever no phase is active.
        Faults aimed at short block benches.
      - Row ``sleep_ring``. The CPU time of every bench run is printed by
-       ``.ci/run``.
+       ``.ci/run``. The first whole run took 43 minutes on 8 cores, over the
+       30-minute aim, because each converter run takes 9 to 29 CPU minutes
+       with the step held at 2 ns. Listed as ``cpu_time``.
    * - R9
      - The charge per pulse in the plan's table was wrong (23 nC at 3.3 V).
      - low
      - Table recomputed.
-     - ``fsw_khz`` printed by ``steady10``. The model's agreement row waits
-       for the model.
+     - ``fsw_khz`` printed by ``steady10``: 500 kHz at typical, so a pulse
+       carries 20 nC against the table's 23 nC. The model's agreement row
+       waits for the model.
    * - S1
      - If vddl is taken from vout, the converter can never start from 0 V.
      - high

@@ -28,6 +28,63 @@ comparator, supply-independent delay units and blanking added.
                                   └──────────────┘
 ```
 
+## Results
+
+Figures from `signoff run signoff/ticos.toml` (the run that `make test` and CI
+make), all on schematic netlists with estimated wire loads. The zero comparator
+is not drawn yet, so no figure comes from an extracted layout. The converter
+rows are met at the typical corner. At the slow and fast corners the converter
+runs stop in ngspice (time step too small), so those rows are open, and
+`signoff/pending` gives each one with its reason.
+
+| Row | Limit | Result | Corner | Status |
+|---|---|---|---|---|
+| function_typ, deviation from 1.2 V at 20 mA | at most 2% | 0.16% | typ | met |
+| function, the same at every corner | at most 2% | 0.16% at typ | typ only | open |
+| vout_mean_10ma | 1.176 to 1.224 V | 1.2007 V typ, 1.2002 V slow | typ, slow | open (fast) |
+| vout_mean_30ma | 1.176 to 1.224 V | 1.2003 V | typ | open (slow, fast) |
+| ripple_1ma | at most 20 mV | 2.6 mV typ, 1.7 mV slow | typ, slow | open (fast) |
+| ripple_30ma | at most 20 mV | 2.3 mV | typ | open (slow, fast) |
+| efficiency_1ma_typ, 3.3 V | at least 80% | 85.6% | typ | met |
+| efficiency_20ma_typ, 3.3 V | at least 80% | 87.9% | typ | met |
+| efficiency_1ma, efficiency_20ma | at least 72% | 85.6%, 87.9% at typ | typ only | open |
+| controller_current at 1 mA | at most 30 uA | 16.3 uA | typ | met |
+| zc_threshold after calibration, 30 samples | 11 to 19 mV | 13.84 to 14.94 mV | typ, slow, fast | met |
+| zc_spread before trim, sigma of 30 samples | at most 8 mV (stretch) | 1.75 to 2.05 mV | typ, slow, fast | met |
+| startup, 10 mA from 1.0 V | at most 100 us | 17.4 us | typ | open (slow, fast) |
+| efficiency_20ma_stretch | at least 85% | 87.9% | typ | met |
+| undershoot, model_agreement | | | | open, no model yet |
+| logic_bench, logic_reset, flow rows | | | | open, not built yet |
+
+On 8 cores the whole CI run took 43 minutes of wall time. A converter run
+takes 9 to 17 CPU minutes at the typical corner and the rising run 29, because
+the largest time step is held at 2 ns (see `doc/failures.rst`).
+
+The switching frequency at the typical corner is 50 kHz at 1 mA, 500 kHz at
+10 mA, 1.0 MHz at 20 mA and 1.5 MHz at 30 mA, so each pulse delivers about
+20 nC (steady benches, schematic). At every NMOS turn-off about 38 mA still
+flows, which the body diode carries for about 20 ns.
+
+Block rows of the project's own (schematic, every corner unless noted), from
+the same run:
+
+| Block | Figure | Worst |
+|---|---|---|
+| ton | on-time at 2.5 V and 3.3 V | 86.6 to 92.2 ns |
+| ton | blanking tap | 23.6 to 27.0 ns |
+| ctrl and driver | zout to NMOS gate off | 3.0 ns (slow) |
+| driver | dead zone, both edges | 5.4 to 7.6 ns |
+| power | Rp, Rn at typical | 0.39 ohm, 0.24 ohm |
+| power | switch node settled after turn-off | 34 ns (slow) |
+| ec | delay at 1 mV overdrive | 177 ns |
+| ec | offset, 30 samples | -3.4 to 2.5 mV |
+| pc | threshold | 59.9 to 79.7 mV |
+| pc | recovery from 2.1 V, delay | 9.8 ns, 10.5 ns |
+| zc | recovery from 3.2 V, delay on 0.3 mV/ns | 13.5 ns, 17.3 ns |
+| zc | largest trim step, range at -20 C | 1.4 mV, 3.2 to 27.9 mV |
+| zc_cal | release to run | 9.2 us |
+| zc_cal | cal_fault with vcal open, no ibias, avdd ramping | raised, mid-code, run high |
+
 ## Operation
 
 After reset release the power stage is held off while the calibration logic
@@ -95,59 +152,6 @@ is SystemVerilog in `rtl/`, run in ngspice through d_cosim and Verilator.
 | lshift_up, lshift_down | cells/lshift_*.spice | vddl to avdd and back |
 | zc_cal | rtl/zc_cal.sv | SAR with fault checks; rtl/zc_cal_cosim.sv and rtl/zc_cal_logic.spice put it in ngspice |
 
-## Results
-
-Figures from `signoff run signoff/ticos.toml` (the run that `make test` and CI
-make), all on schematic netlists with estimated wire loads. The zero comparator
-is not drawn yet, so no figure comes from an extracted layout. The converter
-rows are met at the typical corner. At the slow and fast corners the converter
-runs stop in ngspice (time step too small), so those rows are open, and
-`signoff/pending` gives each one with its reason.
-
-| Row | Limit | Result | Corner | Status |
-|---|---|---|---|---|
-| function_typ, deviation from 1.2 V at 20 mA | at most 2% | 0.16% | typ | met |
-| function, the same at every corner | at most 2% | 0.16% at typ | typ only | open |
-| vout_mean_10ma | 1.176 to 1.224 V | 1.2007 V typ, 1.2002 V slow | typ, slow | open (fast) |
-| vout_mean_30ma | 1.176 to 1.224 V | 1.2003 V | typ | open (slow, fast) |
-| ripple_1ma | at most 20 mV | 2.6 mV typ, 1.7 mV slow | typ, slow | open (fast) |
-| ripple_30ma | at most 20 mV | 2.3 mV | typ | open (slow, fast) |
-| efficiency_1ma_typ, 3.3 V | at least 80% | 85.6% | typ | met |
-| efficiency_20ma_typ, 3.3 V | at least 80% | 87.9% | typ | met |
-| efficiency_1ma, efficiency_20ma | at least 72% | 85.6%, 87.9% at typ | typ only | open |
-| controller_current at 1 mA | at most 30 uA | 16.3 uA | typ | met |
-| zc_threshold after calibration, 30 samples | 11 to 19 mV | 13.84 to 14.94 mV | typ, slow, fast | met |
-| zc_spread before trim, sigma of 30 samples | at most 8 mV (stretch) | 1.75 to 2.05 mV | typ, slow, fast | met |
-| startup, 10 mA from 1.0 V | at most 100 us | 17.4 us | typ | open (slow, fast) |
-| efficiency_20ma_stretch | at least 85% | 87.9% | typ | met |
-| undershoot, model_agreement | | | | open, no model yet |
-| logic_bench, logic_reset, flow rows | | | | open, not built yet |
-
-The switching frequency at the typical corner is 50 kHz at 1 mA, 500 kHz at
-10 mA, 1.0 MHz at 20 mA and 1.5 MHz at 30 mA, so each pulse delivers about
-20 nC (steady benches, schematic). At every NMOS turn-off about 38 mA still
-flows, which the body diode carries for about 20 ns.
-
-Block rows of the project's own (schematic, every corner unless noted), from
-the same run:
-
-| Block | Figure | Worst |
-|---|---|---|
-| ton | on-time at 2.5 V and 3.3 V | 86.6 to 92.2 ns |
-| ton | blanking tap | 23.6 to 27.0 ns |
-| ctrl and driver | zout to NMOS gate off | 3.0 ns (slow) |
-| driver | dead zone, both edges | 5.4 to 7.6 ns |
-| power | Rp, Rn at typical | 0.39 ohm, 0.24 ohm |
-| power | switch node settled after turn-off | 34 ns (slow) |
-| ec | delay at 1 mV overdrive | 177 ns |
-| ec | offset, 30 samples | -3.4 to 2.5 mV |
-| pc | threshold | 59.9 to 79.7 mV |
-| pc | recovery from 2.1 V, delay | 9.8 ns, 10.5 ns |
-| zc | recovery from 3.2 V, delay on 0.3 mV/ns | 13.5 ns, 17.3 ns |
-| zc | largest trim step, range at -20 C | 1.4 mV, 3.2 to 27.9 mV |
-| zc_cal | release to run | 9.2 us |
-| zc_cal | cal_fault with vcal open, no ibias, avdd ramping | raised, mid-code, run high |
-
 ## Use
 
 The sign-off tool `signoff` must be installed; it judges the project and builds
@@ -161,4 +165,9 @@ make mc      # the calibration bench with 30 fixed-seed mismatch samples
 ```
 
 ngspice 45 with d_cosim, Verilator, Python 3 with NumPy and pytest, and the IHP
-SG13G2 PDK under `$PDK_ROOT` are needed. `.ci/run` is the CI entry.
+SG13G2 PDK under `$PDK_ROOT` are needed. `.ci/run` is the CI entry. It prints
+the open items, the CPU time of every bench run and the wall time of the whole
+run.
+
+The design review and its coverage are in `doc/design_review.rst`, and every
+design failure met so far, with its cause and fix, is in `doc/failures.rst`.
