@@ -133,9 +133,11 @@ def test_edges_have_their_direction():
 def test_run_pulse_before_calibration_is_ignored():
     data, starts = synthetic()
     time = data["time"]
-    data["run"] = np.where((time < 20e-9) | (time >= 1e-6), 3.3, 0.0)
-    data["eout"] = np.where((time < 20e-9) | ((time >= 1e-6) & (time < 2e-6)), 3.3, 0.0)
-    data["startp"] = data["startp"] + np.where(time < 20e-9, 3.3, 0.0)
+    glitch = (time > 5e-9) & (time < 20e-9)
+    data["run"] = np.where(glitch | (time >= 1e-6), 3.3, 0.0)
+    data["eout"] = np.where(glitch | ((time >= 1e-6) & (time < 2e-6)), 3.3, 0.0)
+    rising_pulse = (time >= 1.5e-6) & (time < 1.6e-6)
+    data["startp"] = data["startp"] + np.where(glitch | rising_pulse, 3.3, 0.0)
     t0, _, cycles = figures.cycle_window(data)
     assert t0 == pytest.approx(starts[0], abs=2e-9)
     assert cycles == 8
