@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVERTER_BENCHES := steady1 steady10 steady20 steady30 rising
 
-.PHONY: all typ mc pytest test clean
+.PHONY: all typ mc crossings pytest test clean
 
 all: cosim
 
@@ -16,6 +16,12 @@ typ: cosim
 
 mc: cosim
 	$(SIGNOFF) sim signoff/ticos.toml cal --samples 30
+
+# Block benches at the crossings, kept out of CI. The table is printed even
+# when a row fails, and the verdict is the exit status.
+crossings: cosim
+	@status=0; $(SIGNOFF) run crossings/crossings.toml -j 2 -v || status=$$?; \
+	  cat build/signoff/crossings/spec/table.md || status=1; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
