@@ -85,6 +85,13 @@ the same run:
 | zc_cal | release to run | 9.2 us |
 | zc_cal | cal_fault with vcal open, no ibias, avdd ramping | raised, mid-code, run high |
 
+The block benches were also run once at four crossings that the locked corners
+leave out: ss at 3.3 V and -20 C, ff at 2.5 V and 100 C, and each process with
+the other passives. `make crossings` runs them outside CI in about 12 CPU
+minutes. All 37 items held there were met on the schematic netlists (SIGNOFF
+PASS). `doc/corners.rst` gives the table, the rows that stay at the locked
+corners and what was not run.
+
 ## Operation
 
 After reset release the power stage is held off while the calibration logic
@@ -159,9 +166,10 @@ nothing. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
 
 ```
-make typ     # steady and rising converter runs at the typical corner, figures printed
-make test    # builds the logic, runs the unit tests and signoff run on every configuration
-make mc      # the calibration bench with 30 fixed-seed mismatch samples
+make typ        # steady and rising converter runs at the typical corner, figures printed
+make test       # builds the logic, runs the unit tests and signoff run on every configuration
+make mc         # the calibration bench with 30 fixed-seed mismatch samples
+make crossings  # the block benches at the four crossings, outside CI
 ```
 
 ngspice 45 with d_cosim, Verilator, Python 3 with NumPy and pytest, and the IHP
