@@ -427,7 +427,7 @@ What was not run
   locked rows of the specification.
 - The calibration fault benches (cal_open_vcal, cal_no_ibias, cal_avdd_ramp).
 - Mismatch. Every crossing is one nominal sample, so the 30-sample rows
-  (``ec_offset``, ``zc_threshold``, ``zc_spread``) are not covered here.
+  (``ec_offset``, ``zc_threshold``, ``zc_spread``) are not run here.
 - Extracted layouts. The zero comparator is not drawn yet.
 - A trim made at one temperature and measured at another, which stands as
   ``zc_drift`` in ``signoff/pending``.
