@@ -48,12 +48,13 @@ meas tran b0 find v(trim0) at=67u
 
 let zc_untrimmed_mv = -1000 * sw_untrimmed
 let zc_threshold_mv = -1000 * sw_trimmed
+let zc_centre_mv = zc_threshold_mv - 15
 let cal_fault = fault_end gt half_l
 let done = done_end gt half_l
 let trim_code = 16*(b4 gt half_l) + 8*(b3 gt half_l) + 4*(b2 gt half_l) + 2*(b1 gt half_l) + (b0 gt half_l)
 let cal_time_us = (run_on - 42.3u) * 1e6
 let sel_to_run_ns = (run_on - sel_off) * 1e9
-print zc_untrimmed_mv zc_threshold_mv cal_fault done trim_code cal_time_us sel_to_run_ns
+print zc_untrimmed_mv zc_threshold_mv zc_centre_mv cal_fault done trim_code cal_time_us sel_to_run_ns
 rusage all
 .endc
 .end

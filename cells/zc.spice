@@ -100,6 +100,17 @@ xmg0a g0 t0b inp vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2
 xmg0b g0 t0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; gate to ground
 xmd0a d0 t0b fa vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; drain to input side
 xmd0b d0 t0 fb vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; drain to ground side
+* half finger, steered by sel
+* It sits on the input side while the search looks at vcal and on the ground
+* side in operation. The search ends up to one LSB below vcal, so this centres
+* the trimmed threshold on it.
+xmhp hb selx ib avdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; high level from ib, as for selb
+xmhn hb selx vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; small logic inverter
+xmfh dh gh tail tail sg13_hv_pmos w=4u l=0.8u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; half a unit, width halved and length kept so its threshold and drift follow the units
+xmgha gh hb inp vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; gate to input while calibrating
+xmghb gh selx vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; gate to ground in operation
+xmdha dh hb fa vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; drain to input side while calibrating, half of finger 0's
+xmdhb dh selx fb vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; drain to ground side in operation, half of finger 0's
 
 * folded cascode
 xmska fa nb vss vss sg13_hv_nmos w=60u l=2u ng=10 as=10.8p ad=9p ps=75.6u pd=63u  ; fold sink, 2.5 diodes, low gm for a small offset share
