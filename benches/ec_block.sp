@@ -40,7 +40,9 @@ echo "ec_offset_mv = $&ec_offset_mv"
 let above = $trip_s + 0.01
 let below = $trip_s - 0.001
 alter @vouttr[pwl] = [ 0 $&above 2u $&above 2.002u $&below 4u $&below ]
-tran 1n 4u
+* A 2 ns step moves the delay by under 0.5 ns against 1 ns and halves the
+* run, which every mismatch sample repeats.
+tran 2n 4u
 meas tran iec avg i(vavdd) from=1u to=2u
 let ec_current_ua = -1e6*iec
 echo "ec_current_ua = $&ec_current_ua"

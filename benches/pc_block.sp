@@ -45,7 +45,9 @@ alter vwkdc = 0
 let under = 0.02 - $thr_s
 let over = -0.02 - $thr_s
 alter @vdrtr[pwl] = [ 0 0 5n -2.1 400n -2.1 402n -0.04 600n -0.04 601n $&under 700n $&under 701n $&over 800n $&over ]
-tran 0.2n 800n
+* A 0.5 ns step moves every time here by under 0.1 ns against 0.2 ns and
+* halves the run, which every mismatch sample repeats.
+tran 0.5n 800n
 meas tran iasleep avg i(vavdd) from=100n to=195n
 meas tran iawake avg i(vavdd) from=330n to=395n
 let pc_asleep_ua = -1e6*iasleep
