@@ -53,8 +53,15 @@ the case stands in ``signoff/pending``.
        residual near the whole window at 100 C.
      - high
      - Five binary fingers steered from one side of the pair to the other.
+       A half finger, steered by ``sel``, sits on the input side during the
+       search and on the ground side in operation, so the residual is centred
+       within half an LSB.
      - ``zc_trim`` at slow and fast (every code, monotonic, largest step,
-       both ends of the range), and ``cal`` with 30 samples at three corners.
+       both ends of the range), and ``cal`` with 30 samples at three corners
+       with rows ``zc_centre`` (every sample within 0.8 mV of 15 mV) and
+       ``zc_centre_mean``. The planted fault ``trim_finger_wrong_side``
+       fails ``zc_monotonic``. Run with ``signoff sim`` on the schematic:
+       trimmed thresholds 14.33 to 15.53 mV, centring mean -0.05 to 0.00 mV.
    * - R5
      - A starved inverter tripping at avdd/2 gives 68 ns at 2.5 V for 90 ns at
        3.3 V, and 30 mA fails at the slow corner.
@@ -77,8 +84,11 @@ the case stands in ``signoff/pending``.
        temperature.
      - medium
      - The datasheet states the drift and the condition for a new reset.
-     - Not covered yet. The crossing run (trim at 27 C, measure at -20 C and
-       100 C) and the datasheet are not built. Listed as ``zc_drift``.
+     - The ``zc_drift`` bench trims each sample at one end of the range and
+       reads it at the other (30 samples at three process corners, schematic).
+       It shows that the drift comes mostly from the trim step, which grows
+       2.5 times from -20 C to 100 C, and less from kT/q. The trim at 27 C
+       and the datasheet are not built. Listed as ``zc_drift``.
    * - R8
      - CI time does not close, partly because the switch node rings through
        the sleep zone.
@@ -118,5 +128,10 @@ the case stands in ``signoff/pending``.
        at the other, and the cal bench cannot see it.
      - medium
      - Not decided yet. Retrimming by at most one code against vcal in the
-       sleep zones is one way.
-     - Not covered yet. Listed as ``zc_drift_mismatch``.
+       sleep zones is one way. Trim units of the pair's own length, so that
+       the step follows the pair over temperature, is another.
+     - Rows ``zc_drift_hot`` and ``zc_drift_cold`` (bench ``zc_drift``, 30
+       samples at typ, slow and fast, ``signoff sim``, schematic). Trimmed at
+       100 C and read at -20 C, every sample is inside (11.9 to 17.5 mV).
+       Trimmed at -20 C and read at 100 C, 17 of 90 are outside (8.1 to
+       23.3 mV), so ``zc_drift_hot`` stands in ``signoff/pending``.

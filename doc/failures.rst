@@ -111,3 +111,28 @@ Comparators
 - The zero comparator drew 8.5 uA asleep after the select level was moved onto
   the bias rail, because the next inverter crowbarred. The select line got its
   own avdd buffer.
+
+Trimmed threshold below vcal
+----------------------------
+
+The search keeps a bit while ``zout`` is low, so it ends on the largest code
+whose threshold is below the 15 mV of vcal. The trimmed threshold sat 0 to
+1 LSB low, 13.84 to 14.94 mV over 30 samples at three corners. A half finger,
+steered by ``sel``, now sits on the input side during the search and on the
+ground side in operation. The cal bench gives 14.33 to 15.53 mV with a mean
+within 0.05 mV of 15 mV (``signoff sim``, cal, typ, slow and fast, 30 samples,
+schematic).
+
+Trim step grows with temperature
+--------------------------------
+
+A part trimmed at -20 C and read at 100 C reads anywhere from 8.1 mV to
+23.3 mV over 90 samples at three corners (``zc_drift``), far wider than the
+drift of the untrimmed threshold. With the typical process the mid-code
+threshold moves from 16.0 mV to 19.2 mV over the range, but the trim step
+grows from 0.58 mV to 1.46 mV (``zc_trim`` at -20 C and 100 C), so a part
+whose code is far from mid-code drifts most. The trim units are twice as long
+as the pair units. In a trial copy with units of the pair's length and the
+same W/L, the step grew 1.45 times instead of 2.5 times, close to the ratio of
+absolute temperatures, so the longer units are the cause. This is open, and
+``zc_drift_hot`` stands in ``signoff/pending``.

@@ -49,16 +49,46 @@ runs stop in ngspice (time step too small), so those rows are open, and
 | efficiency_20ma_typ, 3.3 V | at least 80% | 87.9% | typ | met |
 | efficiency_1ma, efficiency_20ma | at least 72% | 85.6%, 87.9% at typ | typ only | open |
 | controller_current at 1 mA | at most 30 uA | 16.3 uA | typ | met |
-| zc_threshold after calibration, 30 samples | 11 to 19 mV | 13.84 to 14.94 mV | typ, slow, fast | met |
-| zc_spread before trim, sigma of 30 samples | at most 8 mV (stretch) | 1.75 to 2.05 mV | typ, slow, fast | met |
+| zc_threshold after calibration, 30 samples | 11 to 19 mV | 14.33 to 15.53 mV (see below) | typ, slow, fast | met |
+| zc_spread before trim, sigma of 30 samples | at most 8 mV (stretch) | 1.46 to 1.91 mV (see below) | typ, slow, fast | met |
 | startup, 10 mA from 1.0 V | at most 100 us | 17.4 us | typ | open (slow, fast) |
 | efficiency_20ma_stretch | at least 85% | 87.9% | typ | met |
 | undershoot, model_agreement | | | | open, no model yet |
 | logic_bench, logic_reset, flow rows | | | | open, not built yet |
 
+The zero comparator gained a half finger after that run, so its rows, and
+the mismatch rows of the error and peak comparators, were run again bench by
+bench with `signoff sim` on the schematic. Each figure below names its bench,
+corners and samples.
+
+| Row | Limit | Result | Run | Status |
+|---|---|---|---|---|
+| zc_threshold | 11 to 19 mV | 14.33 to 15.53 mV | cal, typ, slow, fast, 30 samples | met |
+| zc_spread, sigma before trim | at most 8 mV (stretch) | 1.46 to 1.91 mV | cal, typ, slow, fast, 30 samples | met |
+| zc_centre, trimmed threshold less 15 mV | -0.8 to 0.8 mV | -0.67 to 0.53 mV | cal, typ, slow, fast, 30 samples | met |
+| zc_centre_mean, mean of the same | -0.25 to 0.25 mV | -0.05 to 0.00 mV | cal, typ, slow, fast, 30 samples | met |
+| zc_drift_hot, trimmed at -20 C, read at 100 C | 11 to 19 mV | 8.1 to 23.3 mV, 17 of 90 outside | zc_drift, typ, slow, fast, 30 samples | open |
+| zc_drift_cold, trimmed at 100 C, read at -20 C | 11 to 19 mV | 11.9 to 17.5 mV | zc_drift, typ, slow, fast, 30 samples | met |
+| zc_lsb, largest trim step | at most 2 mV | 0.9 mV slow, 1.4 mV fast | zc_trim, slow, fast | met |
+| zc_monotonic | every step rises | yes | zc_trim, slow, fast | met |
+| zc_range_low, zc_range_high | at most 7 mV, at least 23 mV | 3.35 mV, 27.95 mV | zc_trim, slow | met |
+| zc_threshold_mid, untrimmed | 10 to 24 mV | 15.5 to 19.9 mV | zc_block, typ, slow, fast | met |
+| zc_recovery, zc_delay | at most 25 ns, 20 ns | 13.5 ns, 17.7 ns | zc_block, typ, slow, fast | met |
+| ec_offset | -5 to 5 mV | -3.43 to 2.53 mV | ec_block, typ, slow, fast, 30 samples | met |
+| ec_delay at 1 mV overdrive | at most 300 ns | 176 ns | ec_block, typ, slow, fast | met |
+| pc_threshold | 40 to 100 mV | 44.7 to 89.9 mV | pc_block, typ, slow, fast, 30 samples | met |
+| pc_recovery, pc_delay | at most 20 ns each | 9.8 ns, 10.5 ns | pc_block, typ, slow, fast | met |
+
+The hot drift row is open and stands in `signoff/pending`. The section on
+temperature below gives its cause.
+
 On 8 cores the whole CI run took 43 minutes of wall time. A converter run
 takes 9 to 17 CPU minutes at the typical corner and the rising run 29, because
-the largest time step is held at 2 ns (see `doc/failures.rst`).
+the largest time step is held at 2 ns (see `doc/failures.rst`). ngspice gives
+a cal run 11.3 s of analysis time on average at typ and fast and 16.1 s at
+slow (at most 18.6 s), so the 90 sampled runs take about 19 CPU minutes. A
+zc_drift run takes about 5 s (at most 7.4 s), an ec_block run 0.9 s and a
+pc_block run 1.4 s, so their 90 samples add about 7.5, 1.3 and 2.1 minutes.
 
 The switching frequency at the typical corner is 50 kHz at 1 mA, 500 kHz at
 10 mA, 1.0 MHz at 20 mA and 1.5 MHz at 30 mA, so each pulse delivers about
@@ -76,12 +106,6 @@ the same run:
 | driver | dead zone, both edges | 5.4 to 7.6 ns |
 | power | Rp, Rn at typical | 0.39 ohm, 0.24 ohm |
 | power | switch node settled after turn-off | 34 ns (slow) |
-| ec | delay at 1 mV overdrive | 177 ns |
-| ec | offset, 30 samples | -3.4 to 2.5 mV |
-| pc | threshold | 59.9 to 79.7 mV |
-| pc | recovery from 2.1 V, delay | 9.8 ns, 10.5 ns |
-| zc | recovery from 3.2 V, delay on 0.3 mV/ns | 13.5 ns, 17.3 ns |
-| zc | largest trim step, range at -20 C | 1.4 mV, 3.2 to 27.9 mV |
 | zc_cal | release to run | 9.2 us |
 | zc_cal | cal_fault with vcal open, no ibias, avdd ramping | raised, mid-code, run high |
 
@@ -90,6 +114,14 @@ the same run:
 After reset release the power stage is held off while the calibration logic
 trims the zero comparator against the bench level vcal. The logic then puts the
 comparator's input switches back on the switch node and asserts `run`.
+
+The search keeps a bit while `zout` stays low, so it ends on the largest code
+whose threshold is still below 15 mV, up to one LSB low. A half finger, half
+the width of finger 0 and steered by `sel`, sits on the input side of the pair
+while the comparator looks at vcal and on the ground side in operation. The
+converter therefore sees the trimmed threshold plus half an LSB, which is
+15 mV within half an LSB. For example, with a 1 mV step a part that ends the
+search at 14.3 mV runs at 14.8 mV.
 
 Each pulse has a charge phase, a discharge phase and a sleep zone. The charge
 phase turns the PMOS on for the 90 ns on-time, or less if the peak comparator
@@ -108,6 +140,16 @@ the logic uses mid-code, raises `cal_fault` and still starts the converter. With
 `cal_fault` high the NMOS turns off at the end of the blanking time and the
 next charge waits for the end of the 90 ns discharge delay, so the body diode
 empties the inductor and the converter cannot lock with the NMOS on.
+
+## Temperature
+
+The trim holds the temperature of the last reset release. The mid-code
+threshold moves only from 16.0 mV at -20 C to 19.2 mV at 100 C, but the trim
+step grows from 0.58 mV to 1.46 mV (zc_trim, typical process, schematic), so
+the farther a part's code is from mid-code, the more its threshold drifts. A
+part trimmed at 100 C stays inside 11 to 19 mV at -20 C. A part trimmed at
+-20 C on a code far from mid-code reads 8 to 23 mV at 100 C. This is open
+(`zc_drift_hot` in `signoff/pending`).
 
 ## Ports
 
@@ -144,7 +186,7 @@ is SystemVerilog in `rtl/`, run in ngspice through d_cosim and Verilator.
 | bias | cells/bias.spice | diode from ibias and five 1:1 sinks |
 | ec | cells/ec.spice | matched NMOS pair, folded cascode, common-source stage, always on |
 | pc | cells/pc.spice | 10:2 NMOS pair near pvdd, folded cascode, common-source stage, woken per pulse |
-| zc | cells/zc.spice | 3:2 PMOS pair near ground, five binary steered trim fingers, two hv input switches |
+| zc | cells/zc.spice | 3:2 PMOS pair near ground, five binary steered trim fingers, a half finger steered by sel, two hv input switches |
 | ton | cells/ton.spice | two starved ramps into PMOS capacitors in inversion, trip level from vref; 90 ns and a blanking tap |
 | ctrl | cells/ctrl.spice | static CMOS phase latches, blanking, wake-up and damping control |
 | driver | cells/driver.spice | non-overlap with a 6 ns dead zone, tapered chains into the power gates |
