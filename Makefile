@@ -4,8 +4,9 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVERTER_BENCHES := steady1 steady10 steady20 steady30 rising
+STEADY_BENCHES := steady1 steady10 steady20 steady30
 
-.PHONY: all typ mc crossings pytest test clean
+.PHONY: all typ corners mc crossings pytest test clean
 
 all: cosim
 
@@ -13,6 +14,11 @@ include rtl/rtl.mk
 
 typ: cosim
 	$(SIGNOFF) sim signoff/ticos.toml $(CONVERTER_BENCHES) --corner typ
+
+# The steady runs again at the slow and fast corners, figures printed.
+corners: cosim
+	$(SIGNOFF) sim signoff/ticos.toml $(STEADY_BENCHES) --corner slow
+	$(SIGNOFF) sim signoff/ticos.toml $(STEADY_BENCHES) --corner fast
 
 mc: cosim
 	$(SIGNOFF) sim signoff/ticos.toml cal --samples 30

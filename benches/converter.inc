@@ -2,36 +2,38 @@
 
 .include ../cells/ticos.spice
 
-* supplies through their source impedance
-vpvdd_src pvdd_src 0 {vdd}
+* supplies through their source impedance, ramped from 0 V
+vpvdd_src pvdd_src 0 pwl(0 0 {tramp} {vdd})
 rpvdd pvdd_src pvdd_pin 0.05
 cpvdd pvdd_pin pvdd_dec 1u
 resr_pvdd pvdd_dec 0 10m
 vpvdd_meas pvdd_pin pvdd 0
 
-vavdd_src avdd_src 0 {vdd}
+vavdd_src avdd_src 0 pwl(0 0 {tramp} {vdd})
 ravdd avdd_src avdd_pin 10
-cavdd avdd_pin 0 100n
+cavdd avdd_pin 0 10n
 vavdd_meas avdd_pin avdd 0
 
-vvddl_src vddl_src 0 {vddl}
+vvddl_src vddl_src 0 pwl(0 0 {tramp} {vddl})
 rvddl vddl_src vddl_pin 10
-cvddl vddl_pin 0 100n
+cvddl vddl_pin 0 10n
 vvddl_meas vddl_pin vddl 0
 
 * reference, bias, calibration level
-vref_src vref_src 0 1.2
+vref_src vref_src 0 pwl(0 0 {tramp} 1.2)
 rref vref_src vref 1k
-ibias_src ibias_supply ibias 1u
-vibias_supply ibias_supply 0 {vdd}
+ibias_src ibias_supply ibias pwl(0 0 {tramp} 1u)
+vibias_supply ibias_supply 0 pwl(0 0 {tramp} {vdd})
 cibias ibias 0 1p
 vcal_src vcal_src 0 -15m
 rcal vcal_src vcal 1k
 
 * clock and reset at vddl level
-vclk_src clk_src 0 pulse(0 {vddl} 0.5u 2n 2n 498n 1u)
+* The clock stops after 14 cycles, 4 us after the calibration ends, because the
+* logic does nothing more with it and every edge costs time points.
+vclk_src clk_src 0 pulse(0 {vddl} {trelease-0.5u} 2n 2n 498n 1u 14)
 rclk clk_src clk 100
-vrst_src rst_src 0 pwl(0 0 1u 0 1.002u {vddl})
+vrst_src rst_src 0 pwl(0 0 {trelease} 0 {trelease+2n} {vddl})
 rrst rst_src rst_n 100
 
 * filter and load
@@ -53,21 +55,19 @@ ctrim2 trim2 0 5f
 ctrim1 trim1 0 5f
 ctrim0 trim0 0 5f
 
-* The run starts from the initial conditions, because the operating point of the
-* whole converter does not converge and its fallback costs a minute. Supplies and
-* the output start charged, every inner node at 0 V, ahead of the reset release.
+* The operating point of the whole converter does not converge, so the run
+* starts from initial conditions that every source and capacitor satisfy: the
+* supplies, reference and bias ramp up from 0 V, and only the filter is charged.
+* Reset is released once the supplies have settled.
+.param tramp=1u trelease=2u
 .ic v(vcap)={vstart} v(vout)={vstart} v(sw)={vstart} v(sw_l)={vstart} v(lmid)={vstart}
-+ v(pvdd_dec)={vdd} v(pvdd_pin)={vdd} v(avdd_pin)={vdd} v(vddl_pin)={vddl}
-+ v(xdut.pg)={vdd} v(xdut.ng)=0
 
-* With reltol above 1e-4 the run stops at the first turn-off. ngspice cuts trtol to 1
-* where XSPICE devices are present, which doubles the time points of every pulse, so
-* xtrtol puts the default back.
-.options method=gear reltol=1e-4 xtrtol=7 abstol=1e-10 vntol=1e-5
-
-* A step longer than 2 ns that lands on a comparator trip fails to converge in the
-* power stage, so the largest step is held at 2 ns.
-.tran 0.1n {tstop} 0 2n uic
+* The run stops with a NaN solution at a comparator trip when the step has grown
+* to a few ns on the ramp ahead of it. A trtol of 3 keeps the steps short enough
+* there, so the largest step can be 20 ns in the sleep zone. ngspice replaces
+* trtol by xtrtol where XSPICE devices are present, so both are set.
+.options method=gear reltol=1e-4 trtol=3 xtrtol=3 abstol=1e-10 vntol=1e-5
+.tran 0.1n {tstop} 0 20n uic
 .control
 set num_threads=1
 save v(vout) v(vcap) v(pvdd) v(avdd) v(vddl) v(sw) v(done) v(cal_fault)
