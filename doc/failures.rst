@@ -36,18 +36,76 @@ With the final zero comparator the run still stopped, at a different pulse in
 each trial, always where a comparator trips while the largest step had grown to
 5 to 10 ns. Looser tolerances, ``rshunt``, ``gmin``, trapezoidal integration
 and a first-order method did not help. Holding the largest step at 2 ns runs
-through every pulse, at about twice the CPU time of a free step. The time of
-each run is printed by CI.
+through every pulse at the typical corner, at about twice the CPU time of a
+free step. The next entry replaces that cap.
 
 Converter stops at the slow and fast corners
 --------------------------------------------
 
-The same runs that pass at the typical corner stop with "timestep too small" at
-the slow corner, at the first pulses after the calibration (10.6 to 12.2 us),
-and at the fast corner at the first time point, where the inductor current
-cannot be solved. A 1 ns step limit and a stricter truncation tolerance did not
-carry the slow run through, and a shorter first step did not start the fast
-one. This is open, and the corner rows stand in ``signoff/pending``.
+The same runs that passed at the typical corner stopped with "timestep too
+small" at the slow corner, at the first pulses after the calibration, and at the
+fast corner at the first time point. The fast run's first points showed the
+cause. The initial conditions set the node between the 1 uF decoupling
+capacitor and its ESR to the supply, so the capacitor started empty, and the
+supplies behind the measuring sources and every driver node started at 0 V. The
+first steps drove pg to -31 V and sw to +12 V.
+
+The converter decks now ramp every supply, the reference and the bias current
+from 0 V over 1 us, charge only the filter (output, capacitor, inductor ends and
+switch node), and release reset at 2 us, once the supplies have settled. The
+avdd and vddl decoupling went from 100 nF to 10 nF behind their 10 ohm, so that
+they settle within the first microsecond.
+
+With the consistent start the runs still stopped now and then, at a different
+place for every change of options, always at a comparator trip (zero or peak
+comparator, or the trip detector of a delay unit) after the step had grown to 3
+to 5 ns on the ramp ahead of it. With ``set ngdebug`` the failed step shows a
+NaN solution, after which every smaller step fails too. The failure stays with
+KLU, with another pivot threshold, with ``itl4=100``, without the calibration
+logic and its bridges, and with the impact ionisation, gate current, GIDL or
+junction capacitance of the models switched off, so it is a plain transient
+step through a steep trip. These runs of steady10 were made (schematic, the
+largest step in brackets):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - typ
+     - slow
+     - fast
+   * - reltol 1e-4 (2 ns)
+     - not run
+     - stops at 12.4 us
+     - passes, 527 s
+   * - reltol 1e-4 (20 ns)
+     - stops at 12.8 us
+     - not run
+     - stops at 19.7 us
+   * - trapezoidal, cshunt 1 fF, gmin 1e-10 or rshunt 1 Gohm (20 ns)
+     - stops earlier
+     - stops earlier
+     - not run
+   * - reltol 3e-5 (20 ns)
+     - passes, 801 s
+     - stops at 21.8 us
+     - passes, 779 s
+   * - reltol 3e-5 (5 ns)
+     - passes, 821 s
+     - passes, 1359 s
+     - passes, 770 s
+   * - trtol 3 (20 ns), logic replaced by fixed levels
+     - passes, 659 s
+     - not run
+     - not run
+
+A tighter truncation tolerance (``trtol=3``, and ``xtrtol=3`` because XSPICE
+devices replace trtol by xtrtol) keeps the steps short enough on the ramps ahead
+of the trips and leaves the sleep zone free to take 20 ns steps, so it is the
+setting the converter decks use. ``trtol=1`` also passed but took 843 s. The
+calibration clock stops 4 us after the calibration, and each record ends a
+little after the three whole cycles its figures need. The CPU time of every run
+and their sum are printed by ``.ci/run``.
 
 Calibration missed a comparator that woke up late
 -------------------------------------------------
