@@ -62,12 +62,14 @@ ctrim0 trim0 0 5f
 .param tramp=1u trelease=2u
 .ic v(vcap)={vstart} v(vout)={vstart} v(sw)={vstart} v(sw_l)={vstart} v(lmid)={vstart}
 
-* The run stops with a NaN solution at a comparator trip when the step has grown
-* to a few ns on the ramp ahead of it. A trtol of 3 keeps the steps short enough
-* there, so the largest step can be 20 ns in the sleep zone. ngspice replaces
-* trtol by xtrtol where XSPICE devices are present, so both are set.
+* A time point whose Newton iteration fails is never recovered here, because the
+* kit's transistors restart from the failed iterate, and the run then stops with
+* "timestep too small" at a comparator trip. These tolerances keep every edge
+* converging at the three corners, and the largest step is 10 ns because 20 ns
+* stopped the slow corner. ngspice replaces trtol by xtrtol where XSPICE devices
+* are present, so both are set.
 .options method=gear reltol=1e-4 trtol=3 xtrtol=3 abstol=1e-10 vntol=1e-5
-.tran 0.1n {tstop} 0 20n uic
+.tran 0.1n {tstop} 0 10n uic
 .control
 set num_threads=1
 save v(vout) v(vcap) v(pvdd) v(avdd) v(vddl) v(sw) v(done) v(cal_fault)
