@@ -1,6 +1,7 @@
 * Calibration bench body: bias, zero comparator, shifters and logic
 
 .include ../cells/bias.spice
+.include ../cells/zc_core.spice
 .include ../cells/zc.spice
 .include ../cells/lshift_up.spice
 .include ../cells/lshift_down.spice

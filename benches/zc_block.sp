@@ -1,5 +1,6 @@
 zero comparator block bench
 .include ../cells/bias.spice
+.include ../cells/zc_core.spice
 .include ../cells/zc.spice
 .options method=gear reltol=1e-4
 .csparam vdd={vdd}

@@ -3,6 +3,7 @@
 .include bias.spice
 .include ec.spice
 .include pc.spice
+.include zc_core.spice
 .include zc.spice
 .include ton.spice
 .include ctrl.spice
