@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVERTER_BENCHES := steady1 steady10 steady20 steady30 rising
 STEADY_BENCHES := steady1 steady10 steady20 steady30
 
-.PHONY: all typ corners mc crossings pytest test clean
+.PHONY: all typ corners mc crossings layout layout-png pytest test clean
 
 all: cosim
 
@@ -29,11 +29,25 @@ crossings: cosim
 	@status=0; $(SIGNOFF) run crossings/crossings.toml -j 2 -v || status=$$?; \
 	  cat build/signoff/crossings/spec/table.md || status=1; exit $$status
 
+# The zero comparator's matched core, drawn from the kit's PCells by KLayout
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: build/layout/zc_core.gds
+
+build/layout/zc_core.gds: layout/zc_core.py
+	mkdir -p build/layout
+	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/zc_core.py $@
+
+# The picture in doc/ is committed, so this is run by hand after a change.
+layout-png: build/layout/zc_core.gds layout/render.py
+	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/render.py build/layout/zc_core.gds doc/zc_core_layout.png
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run whole; the last line of each is its verdict.
-test: cosim pytest
+test: cosim layout pytest
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
