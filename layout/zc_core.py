@@ -40,22 +40,27 @@ def box(layer, x1, y1, x2, y2):
 # Devices
 
 class Device:
-    """One PCell placed with its active area's lower left corner at (x, y)."""
+    """One PCell, placed with its active area's centre at x and its bottom at y."""
 
-    def __init__(self, kind, w, l, ng, x, y):
-        cell = layout.create_cell(kind, "SG13_dev", {"w": w * 1e-6, "l": l * 1e-6, "ng": ng})
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
-        move = db.DTrans(db.DVector(x, y))
-        finger = w / ng
-        self.stripes = sorted((move * s.dbox for s in cell.each_shape(METAL1)
-                               if s.is_box() and s.dbox.height() >= finger - 1e-6),
+    def __init__(self, kind, w, l, ng):
+        self.cell = layout.create_cell(kind, "SG13_dev", {"w": w * 1e-6, "l": l * 1e-6, "ng": ng})
+        self.finger = w / ng
+        self.width = max(s.dbox.width() for s in self.cell.each_shape(ACTIV) if s.is_box())
+
+    def place(self, x, y):
+        left = x - self.width / 2
+        move = db.DTrans(db.DVector(left, y))
+        top.insert(db.DCellInstArray(self.cell.cell_index(), move))
+        self.stripes = sorted((move * s.dbox for s in self.cell.each_shape(METAL1)
+                               if s.is_box() and s.dbox.height() >= self.finger - 1e-6),
                               key=lambda b: b.left)
-        self.gates = sorted((move * s.dbox for s in cell.each_shape(POLY) if s.is_box()),
+        self.gates = sorted((move * s.dbox for s in self.cell.each_shape(POLY) if s.is_box()),
                             key=lambda b: b.left)
         self.bottom = y
-        self.top = y + finger
-        self.left = x
-        self.right = self.stripes[-1].right + 0.07
+        self.top = y + self.finger
+        self.left = left
+        self.right = left + self.width
+        return self
 
     def stripe_x(self, index):
         return self.stripes[index].center().x
@@ -170,8 +175,11 @@ SWITCH_CHANNEL_Y = 11.2
 NWELL_Y = SWITCH_CHANNEL_Y + TRACK * len(SWITCH_NETS) + 2.5
 LOWER_NTAP_Y = NWELL_Y + 1.0
 LOWER_TRIM_Y = LOWER_NTAP_Y + 6.0
-PAIR_Y = LOWER_TRIM_Y + 8.0 + 3.4
-UPPER_TRIM_Y = PAIR_Y + 7.5 + 5.0
+# Equal gaps over and under the pair row keep the trim rows point-symmetric
+# about its centre.
+ROW_GAP = 5.0
+PAIR_Y = LOWER_TRIM_Y + 8.0 + ROW_GAP
+UPPER_TRIM_Y = PAIR_Y + 7.5 + ROW_GAP
 UPPER_NTAP_Y = UPPER_TRIM_Y + 8.0 + 1.0
 NWELL_TOP = UPPER_NTAP_Y + 2.0
 
@@ -185,10 +193,10 @@ ROW_TRACK_FIRST = 0.5
 pair_nets = ["tail", "fa", "fb"]
 pair_tracks = channel(pair_nets, PAIR_Y + ROW_TRACK_FIRST, TRACK)
 pair_gates = channel(["tail", "inp", "vss"], PAIR_Y + GATE_TRACK_FIRST, -TRACK)
-pair_left = -PAIR_PITCH * len(PAIR_ROW) / 2
 pair_devices = []
 for slot, (name, gate, drain) in enumerate(PAIR_ROW):
-    device = Device("pmosHV", 60, 0.4, 8, pair_left + PAIR_PITCH * slot, PAIR_Y)
+    x = PAIR_PITCH * (slot - (len(PAIR_ROW) - 1) / 2)
+    device = Device("pmosHV", 60, 0.4, 8).place(x, PAIR_Y)
     pair_devices.append(device)
     for index in range(len(device.stripes)):
         net = "tail" if index % 2 == 0 else drain
@@ -202,11 +210,11 @@ def trim_row(order, y, single):
     row_tracks = channel(["tail", single, "d1", "d2", "d3", "d4"], y + ROW_TRACK_FIRST, TRACK)
     gate_tracks = channel(["tail", "g" + single[1:], "g1", "g2", "g3", "g4"],
                           y + GATE_TRACK_FIRST, -TRACK)
-    left = -TRIM_PITCH * len(order) / 2
     devices = []
     for slot, unit in enumerate(order):
         width = 4 if unit == "fh" else 8
-        device = Device("pmosHV", width, 0.8, 1, left + TRIM_PITCH * slot, y)
+        x = TRIM_PITCH * (slot - (len(order) - 1) / 2)
+        device = Device("pmosHV", width, 0.8, 1).place(x, y)
         devices.append(device)
         gate, drain = TRIM_NETS[unit]
         via1(device.stripe_x(0), row_tracks["tail"])
@@ -222,10 +230,11 @@ lower_trim = trim_row(LOWER_TRIM, LOWER_TRIM_Y, "dh")
 # Switch row
 
 switch_tracks = channel(SWITCH_NETS, SWITCH_CHANNEL_Y, TRACK)
-x = pair_left
+x = pair_devices[0].left
 switch_devices = []
 for name, width, fingers, drain, gate, source in SWITCHES:
-    device = Device("nmosHV", width, 0.45, fingers, x, SWITCH_Y)
+    device = Device("nmosHV", width, 0.45, fingers)
+    device.place(x + device.width / 2, SWITCH_Y)
     switch_devices.append(device)
     for index in range(len(device.stripes)):
         net = source if index % 2 == 0 else drain

@@ -1,0 +1,68 @@
+Zero comparator core layout
+===========================
+
+The matched core of the zero comparator (``zc_core``) is drawn by
+``layout/zc_core.py``, a KLayout script that places the kit's ``pmosHV`` and
+``nmosHV`` PCells one at a time and routes them in Metal1 to Metal3.
+``make layout`` writes ``build/layout/zc_core.gds``, and
+``signoff/zc.toml`` checks it with the kit's KLayout DRC deck, Magic and
+netgen, and simulates the extracted core. The rest of the comparator (bias
+mirrors, folded cascode, output stage, logic inverters) stays a schematic in
+``cells/zc.spice``, which instantiates ``zc_core``.
+
+.. image:: zc_core_layout.png
+   :width: 60%
+
+The picture is made by ``make layout-png`` (``layout/render.py``) from the
+GDS that ``make layout`` draws, and is committed with its generator.
+
+Floorplan
+---------
+
+Every PMOS of the core has its body on ``tail``, so the three PMOS rows share
+one n-well, tied to ``tail`` by a tap strip above and below. The steering
+switches and the two input switches are NMOS and sit in one row in the
+substrate under the well, with a substrate tap strip (``vss``) below them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, top down
+     - Devices
+     - Order about the centre
+   * - upper trim row
+     - 16 trim units (w 8 um, l 0.8 um), 2 dummies
+     - ``D D f4 f3 f4 f2 f4 f3 f4 | f0 | f1 f3 f4 f2 f4 f3 f4 f4 D``
+   * - pair row
+     - 5 pair units (w 60 um, l 0.4 um, 8 fingers), 2 dummies
+     - ``D b a b a b D``
+   * - lower trim row
+     - 16 trim units and the half unit (w 4 um), 2 dummies
+     - ``D f4 f4 f3 f4 f2 f4 f3 f1 | fh | f4 f3 f4 f2 f4 f3 f4 D D``
+   * - switch row
+     - 24 steering switches, the sw and vcal switches
+     - grouped by finger, no matching needed
+
+In the pair row the two input-side units (``a``, xmia1 and xmia2) and the
+three ground-side units (``b``, xmib1 to xmib3) have their centroid on the
+centre unit. The trim rows are point-symmetric about the array's centre: the
+unit k places left of centre in the upper row and the unit k places right of
+centre in the lower row belong to the same finger. Fingers 4 to 1 therefore
+have their centroid at the centre too. Finger 0 and the half finger have one
+unit each, so they take the centre slots of the two trim rows, on the vertical
+axis but one row above and one row below the centre. A gradient along the
+rows does not reach them, and a vertical gradient moves each by less than
+half an LSB of its own weight.
+
+Every dummy has its gate, source and drain on ``tail``, so LVS drops it.
+
+Routing
+-------
+
+Sources and drains of the PMOS rows drop Via1 onto Metal2 tracks that run over
+the row (``tail``, ``fa`` and ``fb`` over the pair, ``tail`` and the finger
+drains over the trim rows). Each PMOS row has a poly strap and a Metal1 strap
+under its fingers, and a channel of Metal2 gate tracks below it. Every switch
+brings its drain, gate and source up in Metal1 to a channel of 32 Metal2 tracks
+between the switch row and the well. Each net has one Metal3 riser left of the
+array, which ties its tracks together and carries its port label.
