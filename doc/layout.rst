@@ -66,3 +66,23 @@ under its fingers, and a channel of Metal2 gate tracks below it. Every switch
 brings its drain, gate and source up in Metal1 to a channel of 32 Metal2 tracks
 between the switch row and the well. Each net has one Metal3 riser left of the
 array, which ties its tracks together and carries its port label.
+
+Checks
+------
+
+``signoff run signoff/zc.toml`` runs the kit's DRC deck, Magic's extraction
+with netgen's match against ``cells/zc_core.spice``, and the bench
+``benches/zc_core_input.sp`` on the extracted core at the typical, slow and
+fast corners. The bench holds the fold nodes at 0.3 V, feeds the tail from a
+24 uA mirror and sets the trim to mid-code in operation, then drops the switch
+node from 3.2 V to -45 mV and times how long ``inp`` takes to come within 1 mV.
+The results are in the README's Layout table.
+
+The planted fault ``tests/faults/pair_unit_wrong_gate.patch`` moves the gate of
+xmia1 from the ``inp`` track to the ``vss`` track in the script. The copy is
+redrawn with ``make -B layout``, and LVS must then fail.
+
+While the script is changed, ``signoff extract signoff/zc.toml`` gives the
+match in a second, and ``signoff run signoff/zc.toml --only drc,lvs`` both
+checks in about ten. Note that the fault patch holds line numbers of the
+script, so it must be made again after an edit near ``PAIR_ROW``.

@@ -31,8 +31,10 @@ comparator, supply-independent delay units and blanking added.
 ## Results
 
 Figures from `signoff run signoff/ticos.toml` (the run that `make test` and CI
-make), all on schematic netlists with estimated wire loads. The zero comparator
-is not drawn yet, so no figure comes from an extracted layout. The converter
+make), all on schematic netlists with estimated wire loads. The zero
+comparator's matched core is drawn and signed off on its own (see Layout
+below), but these runs still simulate it as a schematic, so no figure in this
+table comes from an extracted layout. The converter
 rows are met at the typical corner. At the slow and fast corners the converter
 runs stop in ngspice (time step too small), so those rows are open, and
 `signoff/pending` gives each one with its reason.
@@ -81,6 +83,26 @@ corners and samples.
 
 The hot drift row is open and stands in `signoff/pending`. The section on
 temperature below gives its cause.
+
+### Layout
+
+The matched core of the zero comparator (`zc_core`: the 3:2 pair, every trim
+unit, their steering switches and the two input switches) is drawn
+common-centroid by `make layout` and judged by `signoff run signoff/zc.toml`,
+which ends in SIGNOFF PASS. `doc/layout.rst` describes the floorplan.
+
+| Check or row | Limit | Result | Netlist | Status |
+|---|---|---|---|---|
+| drc, the kit's KLayout deck | no violation | no violation | layout | met |
+| lvs, Magic and netgen | match | 63 devices and 21 ports match | layout | met |
+| zc_core_settle, inp within 1 mV of sw after sw falls from 3.2 V to -45 mV | at most 12 ns | 3.57 ns typ, 5.51 ns slow, 6.05 ns fast | extracted | met |
+| fault pair_unit_wrong_gate, one pair unit drawn with its gate on vss | lvs fails | caught by lvs | layout | met |
+
+The extracted core has 1099 fF of wiring capacitance and covers 7264 um2. The
+same bench on the schematic core gives 3.81, 10.17 and 6.68 ns. The extracted
+core settles faster because the kit's models leave out their own overlap and
+fringe estimate on extracted devices (`pre_layout=0`), and at the slow corner,
+where the switch's gate drive is lowest, that outweighs the wiring.
 
 On 8 cores the whole CI run took 43 minutes of wall time. A converter run
 takes 9 to 17 CPU minutes at the typical corner and the rising run 29, because
@@ -193,7 +215,8 @@ is SystemVerilog in `rtl/`, run in ngspice through d_cosim and Verilator.
 | bias | cells/bias.spice | diode from ibias and five 1:1 sinks |
 | ec | cells/ec.spice | matched NMOS pair, folded cascode, common-source stage, always on |
 | pc | cells/pc.spice | 10:2 NMOS pair near pvdd, folded cascode, common-source stage, woken per pulse |
-| zc | cells/zc.spice | 3:2 PMOS pair near ground, five binary steered trim fingers, a half finger steered by sel, two hv input switches |
+| zc | cells/zc.spice | zc_core, bias mirrors, folded cascode, common-source and output stages, trim and select inverters |
+| zc_core | cells/zc_core.spice, layout/zc_core.py | 3:2 PMOS pair near ground, five binary steered trim fingers, a half finger steered by sel, two hv input switches; drawn |
 | ton | cells/ton.spice | two starved ramps into PMOS capacitors in inversion, trip level from vref; 90 ns and a blanking tap |
 | ctrl | cells/ctrl.spice | static CMOS phase latches, blanking, wake-up and damping control |
 | driver | cells/driver.spice | non-overlap with a 6 ns dead zone, tapered chains into the power gates |
@@ -212,10 +235,12 @@ make typ        # steady and rising converter runs at the typical corner, figure
 make test       # builds the logic, runs the unit tests and signoff run on every configuration
 make mc         # the calibration bench with 30 fixed-seed mismatch samples
 make crossings  # the block benches at the four crossings, outside CI
+make layout     # draws the zero comparator's matched core into build/layout/zc_core.gds
 ```
 
 ngspice 45 with d_cosim, Verilator, Python 3 with NumPy and pytest, and the IHP
-SG13G2 PDK under `$PDK_ROOT` are needed. `.ci/run` is the CI entry. It prints
+SG13G2 PDK under `$PDK_ROOT` are needed, and KLayout's Python module for the
+layout (`$PYTHON_EXE` if it is set, otherwise `python3`). `.ci/run` is the CI entry. It prints
 the open items, the CPU time of every bench run and the wall time of the whole
 run.
 
