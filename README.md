@@ -84,6 +84,14 @@ corners and samples.
 The hot drift row is open and stands in `signoff/pending`. The section on
 temperature below gives its cause.
 
+Moving the matched core into its own cell (`zc_core`) left every nominal
+figure unchanged (zc_block and zc_trim print the same values at typ), but it
+changed the order in which the mismatch draws fall on the devices, so each
+sample is a different part. The cal bench was run again after the split
+(`signoff sim signoff/ticos.toml cal --samples 30`, schematic): zc_threshold
+14.41 to 15.53 mV, zc_spread 1.58 to 2.03 mV, zc_centre -0.50 to 0.28 mV and
+zc_centre_mean -0.11 mV at typ, all met.
+
 ### Layout
 
 The matched core of the zero comparator (`zc_core`: the 3:2 pair, every trim
