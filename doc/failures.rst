@@ -100,12 +100,82 @@ largest step in brackets):
      - not run
 
 A tighter truncation tolerance (``trtol=3``, and ``xtrtol=3`` because XSPICE
-devices replace trtol by xtrtol) keeps the steps short enough on the ramps ahead
-of the trips and leaves the sleep zone free to take 20 ns steps, so it is the
-setting the converter decks use. ``trtol=1`` also passed but took 843 s. The
-calibration clock stops 4 us after the calibration, and each record ends a
-little after the three whole cycles its figures need. The CPU time of every run
-and their sum are printed by ``.ci/run``.
+devices replace trtol by xtrtol) kept the steps short enough on the edges and
+let the sleep zone take 20 ns steps. ``trtol=1`` also passed but took 843 s.
+That setting passed every converter run at typ and fast, and the next entry
+takes up the slow corner.
+
+Converter runs that stop at the slow corner
+-------------------------------------------
+
+With ``trtol=3`` and a 20 ns largest step, steady1, steady10 and steady20
+stopped at the slow corner at 2.5 V (at 58.5, 13.2 and 15.3 us), while the same
+benches at 3.3 V passed. A run that stops always shows the same pattern. The
+step is cut by 8 again and again down to 1e-20 s, and even a step that short
+does not converge. We read ngspice's transient loop to see why. After a failed
+Newton iteration the next try starts from the failed iterate, and the kit's
+transistors are compiled Verilog-A models (OSDI), which take their voltages
+from that solution vector and have no extrapolation of their own at a new time
+point. So once one iteration diverges on an edge, no shorter step recovers. The
+PSP model itself gave finite currents at every bias we tried, up to 1 kV. The
+cure that is open to us is to keep every edge converging, which takes tight
+tolerances everywhere, and that is where the CPU time goes (about 1400 time
+points a pulse, the quarter of them rejected).
+
+These runs were made on the slow corner's steady10 deck, cut at 16 us to cover
+the calibration and the first 4.5 us of back-to-back pulses (schematic, ngspice
+on the deck that ``signoff sim`` writes, options changed by hand):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options (largest step)
+     - Result
+   * - trtol 3 (5 ns), with or without itl4 40
+     - passes, 719 s
+   * - trtol 3 (10 ns)
+     - passes, 714 s
+   * - trtol 2 (10 ns)
+     - passes, 784 s
+   * - trtol 1 (20 ns)
+     - passes, 950 s
+   * - trtol 3 (20 ns), itl4 40
+     - stops at 13.2 us, as without itl4
+   * - trtol 7 (1 ns), trtol 10 (2 ns), trtol 30 (1 ns)
+     - stop at 13.0, 12.4 and 14.1 us
+   * - trapezoidal, reltol 2e-4, chgtol 1e-13, or abstol 1e-9 with vntol 1e-4 (10 ns)
+     - each stops at the first pulse, 11.6 us
+
+The converter decks now take a 10 ns largest step. In the whole run of
+``signoff run signoff/ticos.toml`` that followed, steady20 at the slow corner
+passed at 2.5 V as well as 3.3 V, so ``function`` is met at the three corners,
+but steady1 at 2.5 V stopped at 48.5 us, steady10 at 19.9 us and steady30 at
+18.5 us, and rising had not finished after its 60 minutes. A third attempt,
+``reltol=5e-5`` with a 10 ns step, ran the slow steady1 deck at 2.5 V whole
+(ripple 1.69 mV, 99.8 kHz, 1249 s of CPU, outside signoff); steady10 and
+steady30 with it were stopped unfinished to free the machine. The rows stay in
+``signoff/pending`` with these figures.
+
+The same run also showed that steady1's 90 us record held only two whole
+cycles at typ and fast with the 10 ns step, because the first sleep zone after
+the recovery lasts about 27 us. The record is now 110 us.
+
+CPU time
+--------
+
+The budget is 180 CPU minutes for the whole of CI. The whole run with the 10 ns
+step took about 420 CPU minutes and 91 minutes of wall time on 8 cores, with
+other simulations sharing the machine. Three quarters of a steady run's time
+points fall in the recovery after the calibration. The filter starts at 1.18 V
+and the load draws through the 9.5 us of calibration, so the converter first
+runs back-to-back pulses to make up 20 to 50 mV (steady10 at typ: 32,000 of
+44,700 accepted points between 11 and 15.5 us). The calibration itself costs
+about 300 points a microsecond and a sleep zone about 100. A faster calibration
+clock would cut the sag and save about a fifth, but the clock is an input of
+the IP at 1 MHz, so it was left. The rising bench charges the filter from
+1.0 V in about 200 pulses and takes 33 to 35 CPU minutes at typ and fast. The
+looser tolerances that would halve the points a pulse stop the runs, as the
+table above shows, so ``cpu_time`` stays in ``signoff/pending``.
 
 Calibration missed a comparator that woke up late
 -------------------------------------------------
