@@ -78,7 +78,8 @@ the case stands in ``signoff/pending``.
        corner.
      - Row ``zero_to_gate_off`` (ctrl and driver) and ``zc_delay`` at every
        corner. The converter benches print ``nmos_off_ma``, the inductor
-       current at each NMOS turn-off (worst case).
+       current at each NMOS turn-off: 31 to 49 mA in the steady runs at the
+       three corners (schematic), which the body diode then carries.
    * - R7
      - The trimmed threshold follows kT/q, and CI trims and measures at one
        temperature.
@@ -95,10 +96,14 @@ the case stands in ``signoff/pending``.
      - medium
      - A damping switch from sw to vout, on whenever no phase is active.
        Faults aimed at short block benches.
-     - Row ``sleep_ring``. The CPU time of every bench run is printed by
-       ``.ci/run``. The first whole run took 43 minutes on 8 cores, over the
-       30-minute aim, because each converter run takes 9 to 29 CPU minutes
-       with the step held at 2 ns. Listed as ``cpu_time``.
+     - Row ``sleep_ring``. ``.ci/run`` prints the CPU time of every bench
+       run and the sum over every simulation. The ring is damped, but CI does
+       not close: the whole run takes about 420 CPU minutes and 91 minutes on
+       8 cores (run with the 10 ns largest step), because the kit's compiled
+       transistors need tight tolerances on every edge (about 1400 time points
+       a pulse) and each steady run first recovers the 1.18 V start and the
+       sag of the calibration with back-to-back pulses. ``doc/failures.rst``
+       records the attempts. Listed as ``cpu_time``.
    * - R9
      - The charge per pulse in the plan's table was wrong (23 nC at 3.3 V).
      - low
@@ -134,4 +139,6 @@ the case stands in ``signoff/pending``.
        samples at typ, slow and fast, ``signoff sim``, schematic). Trimmed at
        100 C and read at -20 C, every sample is inside (11.9 to 17.5 mV).
        Trimmed at -20 C and read at 100 C, 17 of 90 are outside (8.1 to
-       23.3 mV), so ``zc_drift_hot`` stands in ``signoff/pending``.
+       23.3 mV), so ``zc_drift_hot`` stands in ``signoff/pending``. Moving
+       the core into its own cell moved every mismatch draw, and the bench has
+       not been run since, so ``zc_drift_cold`` is held open too.

@@ -30,38 +30,43 @@ comparator, supply-independent delay units and blanking added.
 
 ## Results
 
-Figures from `signoff run signoff/ticos.toml` (the run that `make test` and CI
-make), all on schematic netlists with estimated wire loads. The zero
-comparator's matched core is drawn and signed off on its own (see Layout
-below), but these runs still simulate it as a schematic, so no figure in this
-table comes from an extracted layout. The converter
-rows are met at the typical corner. At the slow and fast corners the converter
-runs stop in ngspice (time step too small), so those rows are open, and
-`signoff/pending` gives each one with its reason.
+Figures from `signoff run signoff/ticos.toml` in the CI run of this tree (the
+run that `make test` and CI make), all on schematic netlists with estimated
+wire loads. The zero comparator's matched core is drawn and signed off on its
+own (see Layout below), but the converter runs still simulate it as a
+schematic, so no converter figure comes from an extracted layout. The slow
+corner's runs stop in ngspice now and then with "timestep too small", at a
+place that moves with every change to the netlist or the options
+(`doc/failures.rst`). A row that such a stop leaves without a value at one
+corner is open and stands in `signoff/pending` with its figures.
 
-| Row | Limit | Result | Corner | Status |
-|---|---|---|---|---|
-| function_typ, deviation from 1.2 V at 20 mA | at most 2% | 0.16% | typ | met |
-| function, the same at every corner | at most 2% | 0.16% at typ | typ only | open |
-| vout_mean_10ma | 1.176 to 1.224 V | 1.2007 V typ, 1.2002 V slow | typ, slow | open (fast) |
-| vout_mean_30ma | 1.176 to 1.224 V | 1.2003 V | typ | open (slow, fast) |
-| ripple_1ma | at most 20 mV | 2.6 mV typ, 1.7 mV slow | typ, slow | open (fast) |
-| ripple_30ma | at most 20 mV | 2.3 mV | typ | open (slow, fast) |
-| efficiency_1ma_typ, 3.3 V | at least 80% | 85.6% | typ | met |
-| efficiency_20ma_typ, 3.3 V | at least 80% | 87.9% | typ | met |
-| efficiency_1ma, efficiency_20ma | at least 72% | 85.6%, 87.9% at typ | typ only | open |
-| controller_current at 1 mA | at most 30 uA | 16.3 uA | typ | met |
-| zc_threshold after calibration, 30 samples | 11 to 19 mV | 14.33 to 15.53 mV (see below) | typ, slow, fast | met |
-| zc_spread before trim, sigma of 30 samples | at most 8 mV (stretch) | 1.46 to 1.91 mV (see below) | typ, slow, fast | met |
-| startup, 10 mA from 1.0 V | at most 100 us | 17.4 us | typ | open (slow, fast) |
-| efficiency_20ma_stretch | at least 85% | 87.9% | typ | met |
-| undershoot, model_agreement | | | | open, no model yet |
-| logic_bench, logic_reset, flow rows | | | | open, not built yet |
+| Row | Limit | typ | slow | fast | Status |
+|---|---|---|---|---|---|
+| function_typ, deviation from 1.2 V at 20 mA | at most 2% | 0.16% | | | met |
+| function, the same at every corner | at most 2% | 0.16% | SLOW_FUNCTION | 0.16% | FUNCTION_STATUS |
+| vout_mean_10ma | 1.176 to 1.224 V | 1.2007 V | 1.2002 V | 1.2007 V | met |
+| vout_mean_30ma | 1.176 to 1.224 V | 1.2003 V | SLOW_V30 | 1.2003 V | V30_STATUS |
+| ripple_1ma | at most 20 mV | 2.6 mV | stops at 58.5 us | 2.7 mV | open |
+| ripple_30ma | at most 20 mV | 2.3 mV | SLOW_R30 | 2.4 mV | V30_STATUS |
+| efficiency_1ma_typ, 3.3 V | at least 80% | 85.6% | | | met |
+| efficiency_20ma_typ, 3.3 V | at least 80% | 87.8% | | | met |
+| efficiency_1ma, 3.3 V | at least 72% | 85.6% | 83.8% | 85.7% | met |
+| efficiency_20ma, 3.3 V | at least 72% | 87.8% | SLOW_E20 | FAST_E20 | E20_STATUS |
+| controller_current at 1 mA | at most 30 uA | 16.3 uA | | | met |
+| startup, 10 mA from 1.0 V | at most 100 us | TYP_START | SLOW_START | FAST_START | START_STATUS |
+| efficiency_20ma_stretch | at least 85% | 87.8% | | | met |
+| undershoot, model_agreement | | | | | open, no model yet |
+| logic_bench, logic_reset, flow rows | | | | | open, not built yet |
 
-The zero comparator gained a half finger after that run, so its rows, and
-the mismatch rows of the error and peak comparators, were run again bench by
-bench with `signoff sim` on the schematic. Each figure below names its bench,
-corners and samples.
+The switching frequency at the typical corner is 50 kHz at 1 mA, 500 kHz at
+10 mA, 1.0 MHz at 20 mA and 1.5 MHz at 30 mA (steady benches, schematic). At
+each NMOS turn-off 31 to 49 mA still flows over the three corners, which the
+body diode then carries.
+
+The block rows below were run bench by bench with `signoff sim` on the
+schematic when the zero comparator gained its half finger, before its core
+was moved into a cell of its own. Each figure names its bench, corners and
+samples.
 
 | Row | Limit | Result | Run | Status |
 |---|---|---|---|---|
@@ -112,18 +117,14 @@ core settles faster because the kit's models leave out their own overlap and
 fringe estimate on extracted devices (`pre_layout=0`), and at the slow corner,
 where the switch's gate drive is lowest, that outweighs the wiring.
 
-On 8 cores the whole CI run took 43 minutes of wall time. A converter run
-takes 9 to 17 CPU minutes at the typical corner and the rising run 29, because
-the largest time step is held at 2 ns (see `doc/failures.rst`). ngspice gives
-a cal run 11.3 s of analysis time on average at typ and fast and 16.1 s at
-slow (at most 18.6 s), so the 90 sampled runs take about 19 CPU minutes. A
-zc_drift run takes about 5 s (at most 7.4 s), an ec_block run 0.9 s and a
-pc_block run 1.4 s, so their 90 samples add about 7.5, 1.3 and 2.1 minutes.
-
-The switching frequency at the typical corner is 50 kHz at 1 mA, 500 kHz at
-10 mA, 1.0 MHz at 20 mA and 1.5 MHz at 30 mA, so each pulse delivers about
-20 nC (steady benches, schematic). At every NMOS turn-off about 38 mA still
-flows, which the body diode carries for about 20 ns.
+CI prints the CPU time of every run and the sum over every simulation. The
+converter runs take 10 to 35 CPU minutes each (rising is the longest, and the
+slow rising run is stopped by its 60-minute limit), and the whole of CI about
+CPU_TOTAL CPU minutes against the budget of 180, so CI does not yet fit a
+2-core machine. `cpu_time` in `signoff/pending` and `doc/failures.rst` give the
+cause and the attempts. A cal run takes 11 to 19 s, a zc_drift run about 5 s,
+an ec_block run 0.9 s and a pc_block run 1.4 s, so their 90 samples each add
+about 19, 7.5, 1.3 and 2.1 minutes.
 
 Block rows of the project's own (schematic, every corner unless noted), from
 the same run:
