@@ -86,3 +86,24 @@ While the script is changed, ``signoff extract signoff/zc.toml`` gives the
 match in a second, and ``signoff run signoff/zc.toml --only drc,lvs`` both
 checks in about ten. Note that the fault patch holds line numbers of the
 script, so it must be made again after an edit near ``PAIR_ROW``.
+
+Back-annotation
+---------------
+
+The converter and block runs still simulate the schematic core. A ``layout``
+key on ``zc_core`` alone is not enough, because signoff takes a listed parent
+cell (``zc``) from its schematic whole. The change that puts the extracted core
+into every run is:
+
+- in ``signoff/ticos.toml`` and ``crossings/crossings.toml``, list ``zc_core``
+  in place of ``zc`` in ``[library] cells`` and in the zc_drift bench's
+  ``cell``, and add a ``[[cell]]`` entry ``zc_core`` with
+  ``layout = "build/layout/zc_core.gds"``,
+- let ``benches/zc_drift.py`` include ``cells/zc.spice`` itself,
+- remove the estimated loads ``cw_inp``, ``cw_tail``, ``cw_fa`` and ``cw_fb``
+  from ``cells/zc.spice``.
+
+With the first two changes alone, ``zc_block`` at typ simulated the extracted
+core on top of the estimated loads and met all its rows (recovery 12.0 ns
+against 11.5 ns on the schematic, delay 16.96 ns against 16.7 ns). The whole
+converter has not been run on it.
