@@ -45,9 +45,9 @@ corner is open and stands in `signoff/pending` with its figures.
 | function_typ, deviation from 1.2 V at 20 mA | at most 2% | 0.16% | | | met |
 | function, the same at every corner | at most 2% | 0.16% | SLOW_FUNCTION | 0.16% | FUNCTION_STATUS |
 | vout_mean_10ma | 1.176 to 1.224 V | 1.2007 V | 1.2002 V | 1.2007 V | met |
-| vout_mean_30ma | 1.176 to 1.224 V | 1.2003 V | SLOW_V30 | 1.2003 V | V30_STATUS |
+| vout_mean_30ma | 1.176 to 1.224 V | 1.2003 V | stops at 28.7 us | 1.2003 V | open |
 | ripple_1ma | at most 20 mV | 2.6 mV | stops at 58.5 us | 2.7 mV | open |
-| ripple_30ma | at most 20 mV | 2.3 mV | SLOW_R30 | 2.4 mV | V30_STATUS |
+| ripple_30ma | at most 20 mV | 2.3 mV | stops at 28.7 us | 2.4 mV | open |
 | efficiency_1ma_typ, 3.3 V | at least 80% | 85.6% | | | met |
 | efficiency_20ma_typ, 3.3 V | at least 80% | 87.8% | | | met |
 | efficiency_1ma, 3.3 V | at least 72% | 85.6% | 83.8% | 85.7% | met |
