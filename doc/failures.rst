@@ -161,7 +161,7 @@ order of the netlist, and the stops moved with it: in the next whole run
 steady10 at the slow corner ran to its end (1.2002 V, 1.6 mV), steady1 at
 2.5 V stopped at 58.5 us and steady30 at 28.7 us.
 
-The same run also showed that steady1's 90 us record held only two whole
+The first run with the 10 ns step also showed that steady1's 90 us record held only two whole
 cycles at typ and fast with the 10 ns step, because the first sleep zone after
 the recovery lasts about 27 us. The record is now 110 us.
 
