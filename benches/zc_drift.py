@@ -22,7 +22,7 @@ FINE_STEP = 0.00002
 # A failed meas keeps the value it had, so every sweep starts from this.
 STALE = 1.0
 
-PROBE_DEVICE = "@n.xdut.xmia1.nsg13_hv_pmos[delvto]"
+PROBE_DEVICE = "@n.xdut.xcore.xmia1.nsg13_hv_pmos[delvto]"
 
 
 class MeasureError(Exception):

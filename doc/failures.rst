@@ -182,6 +182,17 @@ the IP at 1 MHz, so it was left. The rising bench charges the filter from
 looser tolerances that would halve the points a pulse stop the runs, as the
 table above shows, so ``cpu_time`` stays in ``signoff/pending``.
 
+Drift bench after the core split
+--------------------------------
+
+The zc_drift bench reads the mismatch draw of one pair unit at both
+temperatures to make sure that it simulates the same part twice. When the core
+moved into ``zc_core`` the device's path gained a level, so the probe named no
+device and every run of the bench stopped with an ngspice error. The probe now
+names ``xdut.xcore.xmia1``. At typ, 30 samples (``signoff sim``, schematic),
+the bench gives 12.1 to 21.9 mV trimmed at -20 C and read at 100 C and 12.2 to
+15.8 mV the other way round.
+
 Calibration missed a comparator that woke up late
 -------------------------------------------------
 

@@ -51,7 +51,7 @@ corner is open and stands in `signoff/pending` with its figures.
 | efficiency_1ma_typ, 3.3 V | at least 80% | 85.6% | | | met |
 | efficiency_20ma_typ, 3.3 V | at least 80% | 87.8% | | | met |
 | efficiency_1ma, 3.3 V | at least 72% | 85.6% | 83.8% | 85.7% | met |
-| efficiency_20ma, 3.3 V | at least 72% | 87.8% | SLOW_E20 | FAST_E20 | E20_STATUS |
+| efficiency_20ma, 3.3 V | at least 72% | 87.8% | 85.9% | 88.1% | met |
 | controller_current at 1 mA | at most 30 uA | 16.3 uA | | | met |
 | startup, 10 mA from 1.0 V | at most 100 us | TYP_START | SLOW_START | FAST_START | START_STATUS |
 | efficiency_20ma_stretch | at least 85% | 87.8% | | | met |
