@@ -43,7 +43,7 @@ corner is open and stands in `signoff/pending` with its figures.
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
 | function_typ, deviation from 1.2 V at 20 mA | at most 2% | 0.16% | | | met |
-| function, the same at every corner | at most 2% | 0.16% | SLOW_FUNCTION | 0.16% | FUNCTION_STATUS |
+| function, the same at every corner | at most 2% | 0.16% | stops at 15.1 us (0.10% before the split) | 0.16% | open |
 | vout_mean_10ma | 1.176 to 1.224 V | 1.2007 V | 1.2002 V | 1.2007 V | met |
 | vout_mean_30ma | 1.176 to 1.224 V | 1.2003 V | stops at 28.7 us | 1.2003 V | open |
 | ripple_1ma | at most 20 mV | 2.6 mV | stops at 58.5 us | 2.7 mV | open |
@@ -53,7 +53,7 @@ corner is open and stands in `signoff/pending` with its figures.
 | efficiency_1ma, 3.3 V | at least 72% | 85.6% | 83.8% | 85.7% | met |
 | efficiency_20ma, 3.3 V | at least 72% | 87.8% | 85.9% | 88.1% | met |
 | controller_current at 1 mA | at most 30 uA | 16.3 uA | | | met |
-| startup, 10 mA from 1.0 V | at most 100 us | TYP_START | SLOW_START | FAST_START | START_STATUS |
+| startup, 10 mA from 1.0 V | at most 100 us | 17.6 us (run before the split) | not finished in 60 minutes | 19.1 us (run before the split) | open |
 | efficiency_20ma_stretch | at least 85% | 87.8% | | | met |
 | undershoot, model_agreement | | | | | open, no model yet |
 | logic_bench, logic_reset, flow rows | | | | | open, not built yet |
@@ -74,8 +74,8 @@ samples.
 | zc_spread, sigma before trim | at most 8 mV (stretch) | 1.46 to 1.91 mV | cal, typ, slow, fast, 30 samples | met |
 | zc_centre, trimmed threshold less 15 mV | -0.8 to 0.8 mV | -0.67 to 0.53 mV | cal, typ, slow, fast, 30 samples | met |
 | zc_centre_mean, mean of the same | -0.25 to 0.25 mV | -0.05 to 0.00 mV | cal, typ, slow, fast, 30 samples | met |
-| zc_drift_hot, trimmed at -20 C, read at 100 C | 11 to 19 mV | 8.1 to 23.3 mV, 17 of 90 outside | zc_drift, typ, slow, fast, 30 samples | open |
-| zc_drift_cold, trimmed at 100 C, read at -20 C | 11 to 19 mV | 11.9 to 17.5 mV | zc_drift, typ, slow, fast, 30 samples | met |
+| zc_drift_hot, trimmed at -20 C, read at 100 C | 11 to 19 mV | 8.1 to 23.3 mV, 17 of 90 outside; after the split 12.1 to 21.9 mV at typ, 7 of 30 outside | zc_drift, typ, slow, fast, 30 samples; after the split typ only | open |
+| zc_drift_cold, trimmed at 100 C, read at -20 C | 11 to 19 mV | 11.9 to 17.5 mV; after the split 12.2 to 15.8 mV at typ | zc_drift, typ, slow, fast, 30 samples; after the split typ only | open until slow and fast are run again |
 | zc_lsb, largest trim step | at most 2 mV | 0.9 mV slow, 1.4 mV fast | zc_trim, slow, fast | met |
 | zc_monotonic | every step rises | yes | zc_trim, slow, fast | met |
 | zc_range_low, zc_range_high | at most 7 mV, at least 23 mV | 3.35 mV, 27.95 mV | zc_trim, slow | met |
@@ -120,7 +120,7 @@ where the switch's gate drive is lowest, that outweighs the wiring.
 CI prints the CPU time of every run and the sum over every simulation. The
 converter runs take 10 to 35 CPU minutes each (rising is the longest, and the
 slow rising run is stopped by its 60-minute limit), and the whole of CI about
-CPU_TOTAL CPU minutes against the budget of 180, so CI does not yet fit a
+420 CPU minutes (the run before the split) against the budget of 180, so CI does not yet fit a
 2-core machine. `cpu_time` in `signoff/pending` and `doc/failures.rst` give the
 cause and the attempts. A cal run takes 11 to 19 s, a zc_drift run about 5 s,
 an ec_block run 0.9 s and a pc_block run 1.4 s, so their 90 samples each add
