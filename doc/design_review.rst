@@ -140,5 +140,7 @@ the case stands in ``signoff/pending``.
        100 C and read at -20 C, every sample is inside (11.9 to 17.5 mV).
        Trimmed at -20 C and read at 100 C, 17 of 90 are outside (8.1 to
        23.3 mV), so ``zc_drift_hot`` stands in ``signoff/pending``. Moving
-       the core into its own cell moved every mismatch draw, and the bench has
-       not been run since, so ``zc_drift_cold`` is held open too.
+       the core into its own cell moved every mismatch draw. Run again at typ
+       only, the bench gives 12.1 to 21.9 mV hot (7 of 30 outside) and 12.2 to
+       15.8 mV cold, and ``zc_drift_cold`` is held open until slow and fast
+       are run again.
