@@ -120,7 +120,7 @@ where the switch's gate drive is lowest, that outweighs the wiring.
 CI prints the CPU time of every run and the sum over every simulation. The
 converter runs take 10 to 35 CPU minutes each (rising is the longest, and the
 slow rising run is stopped by its 60-minute limit), and the whole of CI about
-420 CPU minutes (the run before the split) against the budget of 180, so CI does not yet fit a
+544 CPU minutes and 98 minutes of wall time on 8 cores (the last CI run) against the budget of 180, so CI does not yet fit a
 2-core machine. `cpu_time` in `signoff/pending` and `doc/failures.rst` give the
 cause and the attempts. A cal run takes 11 to 19 s, a zc_drift run about 5 s,
 an ec_block run 0.9 s and a pc_block run 1.4 s, so their 90 samples each add
