@@ -65,9 +65,9 @@ ctrim0 trim0 0 5f
 * A time point whose Newton iteration fails is never recovered here, because the
 * kit's transistors restart from the failed iterate, and the run then stops with
 * "timestep too small" at a comparator trip. These tolerances keep every edge
-* converging at the three corners, and the largest step is 10 ns because 20 ns
-* stopped the slow corner. ngspice replaces trtol by xtrtol where XSPICE devices
-* are present, so both are set.
+* converging at typ and fast, and some slow-corner runs still stop. The largest
+* step is 10 ns because 20 ns stopped more of them. ngspice replaces trtol by
+* xtrtol where XSPICE devices are present, so both are set.
 .options method=gear reltol=1e-4 trtol=3 xtrtol=3 abstol=1e-10 vntol=1e-5
 .tran 0.1n {tstop} 0 10n uic
 .control
