@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVERTER_BENCHES := steady1 steady10 steady20 steady30 rising
 STEADY_BENCHES := steady1 steady10 steady20 steady30
 
-.PHONY: all typ corners mc crossings layout layout-png pytest test clean
+.PHONY: all typ corners mc crossings drift-room start-from-zero layout layout-png pytest test clean
 
 all: cosim
 
@@ -28,6 +28,17 @@ mc: cosim
 crossings: cosim
 	@status=0; $(SIGNOFF) run crossings/crossings.toml -j 2 -v || status=$$?; \
 	  cat build/signoff/crossings/spec/table.md || status=1; exit $$status
+
+# The zero comparator trimmed at 27 C and read at both ends, kept out of CI.
+drift-room: layout
+	@status=0; $(SIGNOFF) run crossings/zc_drift_room.toml -j 2 -v || status=$$?; \
+	  cat build/signoff/zc_drift_room/spec/table.md || status=1; exit $$status
+
+# The converter from 0 V at the fast corner, kept out of CI (about three CPU
+# hours). The table is printed even when a row fails.
+start-from-zero: cosim layout
+	@status=0; $(SIGNOFF) run crossings/start_from_zero.toml -v || status=$$?; \
+	  cat build/signoff/start_from_zero/spec/table.md || status=1; exit $$status
 
 # The zero comparator's matched core, drawn from the kit's PCells by KLayout
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)

@@ -43,7 +43,12 @@ rl lmid vout 0.1
 cout vcap 0 10u
 resr vout vcap 10m
 vload_meas vout vout_load 0
-iload vout_load 0 {iload}
+* The load is switched on once the calibration has ended (run rises near
+* 11.5 us at every corner, because the logic counts clock cycles). The steady
+* figures are taken after the first sleep zone, so they do not depend on the
+* start, and an output that has not sagged through the calibration recovers in
+* fewer back-to-back pulses. rising keeps its load from time zero.
+iload vout_load 0 pwl(0 {iload_cal} {tload} {iload_cal} {tload+100n} {iload})
 
 xdut pvdd avdd 0 vddl sw vout vref ibias vcal clk rst_n done cal_fault trim4 trim3 trim2
 + trim1 trim0 ticos
@@ -59,23 +64,35 @@ ctrim0 trim0 0 5f
 * starts from initial conditions that every source and capacitor satisfy: the
 * supplies, reference and bias ramp up from 0 V, and only the filter is charged.
 * Reset is released once the supplies have settled.
-.param tramp=1u trelease=2u
+.param tramp=1u trelease=2u tload=12u
 .ic v(vcap)={vstart} v(vout)={vstart} v(sw)={vstart} v(sw_l)={vstart} v(lmid)={vstart}
 
 * A time point whose Newton iteration fails is never recovered here, because the
 * kit's transistors restart from the failed iterate, and the run then stops with
 * "timestep too small" at a comparator trip. These tolerances keep every edge
-* converging at typ and fast, and some slow-corner runs still stop. The largest
-* step is 10 ns because 20 ns stopped more of them. ngspice replaces trtol by
-* xtrtol where XSPICE devices are present, so both are set.
+* converging at 3.3 V, and some runs at 2.5 V on slow transistors still stop
+* (doc/failures.rst). The largest step is 10 ns because 20 ns stopped more
+* runs. ngspice replaces trtol by xtrtol where XSPICE devices are present, so
+* both are set.
 .options method=gear reltol=1e-4 trtol=3 xtrtol=3 abstol=1e-10 vntol=1e-5
 .tran 0.1n {tstop} 0 10n uic
+
+* The record holds three whole cycles after the first sleep zone. At 2.5 V a
+* pulse carries about half the charge it carries at 3.3 V, so the recovery to
+* the first sleep zone takes longer and the record is tstop_low.
+.csparam vdd_run={vdd}
+.csparam tstop_high={tstop}
+.csparam tstop_low={tstop_low}
 .control
 set num_threads=1
 save v(vout) v(vcap) v(pvdd) v(avdd) v(vddl) v(sw) v(done) v(cal_fault)
 save vpvdd_meas#branch vavdd_meas#branch vvddl_meas#branch vload_meas#branch vil#branch
 save v(xdut.run_h) v(xdut.eout) v(xdut.startp) v(xdut.ng)
-run
+if vdd_run < 3
+  tran 0.1n $&tstop_low 0 10n uic
+else
+  tran 0.1n $&tstop_high 0 10n uic
+end
 
 * vectors for converter_figures.py
 let vpvdd = v(pvdd)
@@ -91,6 +108,6 @@ let eout = v(xdut.eout)
 let startp = v(xdut.startp)
 let ng = v(xdut.ng)
 write converter.raw vout vcap iload il vpvdd ipvdd vavdd iavdd vvddl ivddl run eout startp ng
-echo "view: schematic netlists, zero comparator not drawn"
+echo "view: schematic netlists, the zero comparator core extracted where signoff lists its layout"
 rusage all
 .endc

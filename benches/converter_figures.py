@@ -225,14 +225,28 @@ def settle_time(data, hold=5e-6):
     return {"settle_us": 1e6 * (settled - start)}
 
 
+def start_figures(data):
+    """A start from 0 V: the settling time, the peak inductor current over the
+    whole record, and the output the record ended on."""
+    require(data, ("time", "vout", "il", "run", "vavdd"))
+    figures = settle_time(data)
+    figures["il_peak_ma"] = 1e3 * float(data["il"].max())
+    figures["il_min_ma"] = 1e3 * float(data["il"].min())
+    figures["vout_end_v"] = float(data["vout"][-1])
+    return figures
+
+
+MODES = {"steady": steady_figures, "rising": settle_time, "start": start_figures}
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("steady", "rising"):
-        print("usage: converter_figures.py steady|rising", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in MODES:
+        print("usage: converter_figures.py " + "|".join(MODES), file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         data = read_raw(os.path.join(folder, "converter.raw"))
-        figures = steady_figures(data) if argv[1] == "steady" else settle_time(data)
+        figures = MODES[argv[1]](data)
     except MeasureError as error:
         print(f"converter_figures: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""Zero comparator trimmed at one end of the temperature range, read at the other."""
+"""Zero comparator trimmed at one end of the temperature range, read at the other.
+
+With the argument "room", a third trim at 27 C is read at both ends instead,
+for the datasheet's drift from a trim at room temperature (design review R7).
+That run is kept out of CI (make drift-room).
+"""
 
 import math
 import os
@@ -10,19 +15,33 @@ from pathlib import Path
 
 COLD_C = -20
 HOT_C = 100
+ROOM_C = 27
 VCAL_V = -0.015
 MID_CODE = 16
 TOP_CODE = 31
 
-# Coarse sweep of sw, then a fine one around the coarse crossing
+# Coarse sweep of sw, then a fine one around the coarse crossing. meas
+# interpolates between the fine points, so the crossing is known within half a
+# 0.1 mV step, against the 8 mV of the 11 to 19 mV window. A 20 uV step moved
+# no threshold of one sample by more than 0.04 mV and took 40% more time.
 COARSE = (-0.050, 0.005, 0.001)
 FINE_SPAN = 0.0012
-FINE_STEP = 0.00002
+FINE_STEP = 0.0001
 
 # A failed meas keeps the value it had, so every sweep starts from this.
 STALE = 1.0
 
-PROBE_DEVICE = "@n.xdut.xcore.xmia1.nsg13_hv_pmos[delvto]"
+# One pair unit's threshold shift is read at both temperatures to show that
+# they saw the same mismatch draw. Its name differs between the schematic core
+# (xmia1) and the extracted one (Magic numbers its devices), so it is the first
+# transistor of zc_core with its gate on inp and its drain on fa.
+PROBE_SUBCKT = "zc_core"
+PROBE_GATE = "inp"
+PROBE_DRAIN = "fa"
+
+# The comparator around the core. signoff's netlist holds the core, drawn and
+# extracted, and the bias; the rest of the comparator is the schematic.
+ZC_SCHEMATIC = Path(__file__).resolve().parent.parent / "cells" / "zc.spice"
 
 
 class MeasureError(Exception):
@@ -158,7 +177,39 @@ def search_lines(vdd, tag):
     return lines
 
 
-def deck(header, netlist, vdd):
+def probe_device(netlist_text):
+    """The delvto probe of the first pair unit of zc_core in a netlist."""
+    inside = False
+    joined = re.sub(r"\n\+", " ", netlist_text)
+    for line in joined.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        word = fields[0].lower()
+        if word == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == PROBE_SUBCKT
+        elif word == ".ends":
+            inside = False
+        elif inside and word[0] == "x" and len(fields) >= 6:
+            drain, gate, model = fields[1].lower(), fields[2].lower(), fields[5].lower()
+            if gate == PROBE_GATE and drain == PROBE_DRAIN and model == "sg13_hv_pmos":
+                return f"@n.xdut.xcore.{word}.nsg13_hv_pmos[delvto]"
+    raise MeasureError(f"no {PROBE_SUBCKT} transistor with its gate on {PROBE_GATE} and drain on {PROBE_DRAIN}")
+
+
+def room_lines(vdd):
+    """Trim at 27 C, then read the same code at -20 C and 100 C."""
+    lines = [f"option temp={ROOM_C}"]
+    lines += search_lines(vdd, "room")
+    lines += ["let code = code_room"] + threshold_lines(vdd, "trimmed_room")
+    lines += [f"option temp={COLD_C}", "let code = code_room"]
+    lines += threshold_lines(vdd, "room_cold")
+    lines += [f"option temp={HOT_C}", "let code = code_room"]
+    lines += threshold_lines(vdd, "room_hot")
+    return lines
+
+
+def deck(header, netlist, vdd, probe, room=False, zc_schematic=ZC_SCHEMATIC):
     control = [
         "set num_threads=1",
         f"let half = {vdd}/2",
@@ -181,12 +232,12 @@ def deck(header, netlist, vdd):
     # trim cold, read hot
     control += [f"option temp={COLD_C}", f"let code = {MID_CODE}"]
     control += threshold_lines(vdd, "mid_cold")
-    control += [f"let probe_value[0] = {PROBE_DEVICE}", "let level = probe_value[0]", "echo drift delvto cold $&level"]
+    control += [f"let probe_value[0] = {probe}", "let level = probe_value[0]", "echo drift delvto cold $&level"]
     control += search_lines(vdd, "cold")
     control += ["let code = code_cold"] + threshold_lines(vdd, "trimmed_cold")
     control += [f"option temp={HOT_C}", f"let code = {MID_CODE}"]
     control += threshold_lines(vdd, "mid_hot")
-    control += [f"let probe_value[0] = {PROBE_DEVICE}", "let level = probe_value[0]", "echo drift delvto hot $&level"]
+    control += [f"let probe_value[0] = {probe}", "let level = probe_value[0]", "echo drift delvto hot $&level"]
     control += ["let code = code_cold"] + threshold_lines(vdd, "crossed_hot")
 
     # trim hot, read cold
@@ -194,11 +245,16 @@ def deck(header, netlist, vdd):
     control += ["let code = code_hot"] + threshold_lines(vdd, "trimmed_hot")
     control += [f"option temp={COLD_C}", "let code = code_hot"]
     control += threshold_lines(vdd, "crossed_cold")
+
+    # trim at room temperature, read at both ends
+    if room:
+        control += room_lines(vdd)
     control += ["rusage all"]
 
     body = f"""zero comparator trimmed cold and read hot, and the reverse
 .include {header}
 .include {netlist}
+.include {zc_schematic}
 * Every operating point here needs gmin stepping, and noopiter skips the
 * Newton attempt that fails first. It saves a third of the run.
 .options method=gear reltol=1e-4 noopiter
@@ -302,7 +358,7 @@ def replay(records, tag, half_level):
     return code, fault
 
 
-def figures(text, vdd):
+def figures(text, vdd, room=False):
     records = parse(text)
 
     (delvto_cold,) = one(records, "delvto", "cold", 1)
@@ -313,7 +369,7 @@ def figures(text, vdd):
     code_cold, fault_cold = replay(records, "cold", vdd / 2)
     code_hot, fault_hot = replay(records, "hot", vdd / 2)
 
-    return {
+    values = {
         "zc_drift_hot_mv": threshold_mv(records, "crossed_hot"),
         "zc_drift_cold_mv": threshold_mv(records, "crossed_cold"),
         "zc_drift_trimmed_cold_mv": threshold_mv(records, "trimmed_cold"),
@@ -326,11 +382,26 @@ def figures(text, vdd):
         "zc_drift_fault_hot": int(fault_hot),
         "zc_drift_delvto_uv": 1e6 * delvto_cold,
     }
+    if room:
+        code_room, fault_room = replay(records, "room", vdd / 2)
+        values.update({
+            "zc_drift_trimmed_room_mv": threshold_mv(records, "trimmed_room"),
+            "zc_drift_room_cold_mv": threshold_mv(records, "room_cold"),
+            "zc_drift_room_hot_mv": threshold_mv(records, "room_hot"),
+            "zc_drift_code_room": code_room,
+            "zc_drift_fault_room": int(fault_room),
+        })
+    return values
 
 
 # Run
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["room"]):
+        print("usage: zc_drift.py [room]", file=sys.stderr)
+        return 2
+    room = argv == ["room"]
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
@@ -342,7 +413,12 @@ def main():
 
     deck_path = folder / "drift.sp"
     log_path = folder / "drift.log"
-    deck_path.write_text(deck(header, netlist, vdd))
+    try:
+        probe = probe_device(Path(netlist).read_text(errors="replace"))
+    except (OSError, MeasureError) as error:
+        print(f"zc_drift: probe: {error}", file=sys.stderr)
+        return 1
+    deck_path.write_text(deck(header, netlist, vdd, probe, room))
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT)
@@ -356,7 +432,7 @@ def main():
             return 1
 
     try:
-        values = figures(text, vdd)
+        values = figures(text, vdd, room)
     except MeasureError as error:
         print(f"zc_drift: {error}", file=sys.stderr)
         return 1

@@ -65,11 +65,7 @@ xmi2n x2 x1 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.
 xmi3p zout x2 avdd avdd sg13_hv_pmos w=8u l=0.4u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; drives the next stage and wire
 xmi3n zout x2 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; drives the next stage and wire
 
-* wire loads
-cw_inp inp vss 20f ; input net across the pair and fingers
-cw_tail tail vss 10f ; tail across the pair
-cw_fa fa vss 10f ; fold node across the fingers
-cw_fb fb vss 10f ; fold node across the fingers
+* wire loads outside the drawn core (inp, tail, fa and fb come from its extraction)
 cw_o1 o1 vss 3f ; local
 cw_x x vss 2f ; local
 cw_ib ib vss 10f ; bias line

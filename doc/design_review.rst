@@ -85,11 +85,16 @@ the case stands in ``signoff/pending``.
        temperature.
      - medium
      - The datasheet states the drift and the condition for a new reset.
-     - The ``zc_drift`` bench trims each sample at one end of the range and
-       reads it at the other (30 samples at three process corners, schematic).
-       It shows that the drift comes mostly from the trim step, which grows
-       2.5 times from -20 C to 100 C, and less from kT/q. The trim at 27 C
-       and the datasheet are not built. Listed as ``zc_drift``.
+     - ``make drift-room`` (``crossings/zc_drift_room.toml``, the
+       ``zc_drift`` bench with its ``room`` argument) trims each sample at
+       27 C and reads the same code at -20 C and 100 C: 30 samples at each of
+       typ, slow and fast, on the extracted zero comparator core. Read at
+       -20 C: 13.35 to 15.85 mV typ, 13.45 to 15.55 slow, 13.35 to 16.45 fast.
+       Read at 100 C: 12.45 to 17.35 mV typ, 13.25 to 18.25 slow, 11.96 to
+       17.35 fast. All 180 reads stay within 11 to 19 mV, and signoff ends in
+       SIGNOFF PASS. The same bench without ``room`` trims at one end and
+       reads at the other (S3). The datasheet that states the drift is not
+       written yet (``datasheet``).
    * - R8
      - CI time does not close, partly because the switch node rings through
        the sleep zone.

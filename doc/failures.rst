@@ -182,6 +182,72 @@ the IP at 1 MHz, so it was left. The rising bench charges the filter from
 looser tolerances that would halve the points a pulse stop the runs, as the
 table above shows, so ``cpu_time`` stays in ``signoff/pending``.
 
+Tighter tolerances at 2.5 V only
+--------------------------------
+
+The converter deck was given a branch that tightens the options only where
+the supply is below 3 V, so that the slow corner's 2.5 V runs, which are the
+ones that stop, pay for it alone. Two settings were run with ``signoff sim``
+on steady20 and steady30 at the slow corner, with the extracted zero
+comparator core and the load switched on after the calibration (next entry),
+eight runs sharing the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options at 2.5 V (largest step)
+     - steady20, slow
+     - steady30, slow
+   * - reltol 5e-5 (10 ns)
+     - not finished after 60 minutes
+     - not finished after 60 minutes
+   * - reltol 3e-5 (5 ns)
+     - not finished after 60 minutes
+     - not finished after 60 minutes
+
+The same steady20 deck at the slow corner at 3.3 V with the standard options
+took 2650 s (71,900 accepted points). Both settings need more than the bench's
+60 minutes, so neither was kept, and the 2.5 V runs use the standard options.
+
+Back-annotated core and CPU time
+--------------------------------
+
+The extracted zero comparator core has one transistor for each finger and
+dummy (122 in all, 22 of them dummies) and 513 capacitors, where the schematic
+core has 63 instances. steady10 at typ took 1516 s on it against 1288 s on
+the schematic core, run side by side (``signoff sim``, old load), with the
+same 45,900 accepted points, so each point costs 18% more. The zc_drift bench,
+which solves about 40 operating points with gmin stepping, took 40 s a sample
+on it against 13.5 s on the schematic core.
+
+The drift bench's fine sweep went from 20 uV to 0.1 mV steps, which moved no
+threshold of one sample by more than 0.04 mV and cut its time by 30%. The trim
+at 27 C (design review R7) runs outside CI, by ``make drift-room``.
+
+Load switched on after the calibration
+--------------------------------------
+
+With the load drawing from time zero, the output sagged through the 9.5 us of
+calibration (steady10 at typ: 1.1646 V when ``run`` rose) and the converter
+then ran 18 back-to-back pulses, 30,400 of the run's 45,900 accepted points,
+before its first sleep zone. The steady benches now switch the load on at
+12 us, after ``run`` has risen (11.5 us at every corner, because the logic
+counts clock cycles), and take their figures after the first sleep zone as
+before; rising keeps its load from time zero. With that, steady20 at the slow
+corner at 3.3 V reached its first sleep zone at 14.6 us after 20 pulses, and
+its 27 us record held 13 whole cycles where 3 are needed. Records at 3.3 V are
+now 21 us for steady20 and 23 us for steady30; the 2.5 V runs, whose pulses
+carry about half the charge, keep 27 and 31 us.
+
+Drift probe on the extracted core
+---------------------------------
+
+Magic numbers the extracted devices (X0, X1, ...), so the drift bench's probe
+``xmia1`` named no device once the core was extracted. The bench now reads the
+netlist it is given and probes the first transistor of ``zc_core`` with its
+gate on ``inp`` and its drain on ``fa``, which is ``xmia1`` in the schematic
+and one finger of the same unit in the extracted core.
+
 Drift bench after the core split
 --------------------------------
 

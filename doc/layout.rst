@@ -90,20 +90,26 @@ script, so it must be made again after an edit near ``PAIR_ROW``.
 Back-annotation
 ---------------
 
-The converter and block runs still simulate the schematic core. A ``layout``
-key on ``zc_core`` alone is not enough, because signoff takes a listed parent
-cell (``zc``) from its schematic whole. The change that puts the extracted core
-into every run is:
+Every converter, calibration and block run in ``signoff/ticos.toml``, and the
+runs of ``crossings/``, simulate the extracted core. A ``layout`` key on
+``zc_core`` alone is not enough, because signoff takes a listed parent cell
+(``zc``) from its schematic whole. So:
 
-- in ``signoff/ticos.toml`` and ``crossings/crossings.toml``, list ``zc_core``
-  in place of ``zc`` in ``[library] cells`` and in the zc_drift bench's
-  ``cell``, and add a ``[[cell]]`` entry ``zc_core`` with
-  ``layout = "build/layout/zc_core.gds"``,
-- let ``benches/zc_drift.py`` include ``cells/zc.spice`` itself,
-- remove the estimated loads ``cw_inp``, ``cw_tail``, ``cw_fa`` and ``cw_fb``
-  from ``cells/zc.spice``.
+- ``signoff/ticos.toml`` and ``crossings/crossings.toml`` list ``zc_core`` and
+  not ``zc`` in ``[library] cells`` and in the zc_drift bench's ``cell``, with a
+  ``[[cell]]`` entry ``zc_core`` whose ``layout`` is
+  ``build/layout/zc_core.gds``. signoff writes the core's extracted netlist
+  into each run's ``cells.spice``, and ``zc`` comes from ``cells/zc.spice``
+  through the benches' includes.
+- ``benches/zc_drift.py`` includes ``cells/zc.spice`` itself, and finds its
+  mismatch probe (the first pair unit with its gate on ``inp`` and drain on
+  ``fa``) by reading the netlist, because Magic numbers the extracted devices.
+- ``cells/zc.spice`` no longer carries the estimated loads ``cw_inp``,
+  ``cw_tail``, ``cw_fa`` and ``cw_fb`` of the nets inside the core.
 
-With the first two changes alone, ``zc_block`` at typ simulated the extracted
-core on top of the estimated loads and met all its rows (recovery 12.0 ns
-against 11.5 ns on the schematic, delay 16.96 ns against 16.7 ns). The whole
-converter has not been run on it.
+``signoff sim signoff/ticos.toml zc_block --corner typ`` on the extracted core,
+with those loads removed, met every row: delay 16.93 ns, recovery 12.02 ns,
+threshold at mid-code 17.3 mV, 144.7 uA awake and 0.94 uA asleep. The
+extracted core has 128 transistors, one for each finger and dummy, where the
+schematic has 63 instances with ``ng``, and 513 capacitors, so each converter
+time point costs more; the CPU time of each run is in the CI log.

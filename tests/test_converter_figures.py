@@ -187,6 +187,46 @@ def test_settle_needs_a_hold_before_the_end():
         figures.settle_time(data)
 
 
+def start_record(peak_first):
+    """A start from 0 V: vout ramps to 1.2 V by 30 us, with two inductor
+    pulses of 250 mA and 150 mA in the given order and -20 mA of body-diode
+    current between them."""
+    time = np.linspace(0, 40e-6, 40001)
+    vout = np.clip(1.2 * (time - 3e-6) / 27e-6, 0.0, 1.2)
+    il = np.zeros_like(time)
+    first, second = (0.25, 0.15) if peak_first else (0.15, 0.25)
+    il[(time > 5e-6) & (time < 5.2e-6)] = first
+    il[(time > 5.2e-6) & (time < 5.3e-6)] = -0.02
+    il[(time > 9e-6) & (time < 9.2e-6)] = second
+    data = {"time": time, "vout": vout, "il": il,
+            "run": np.where(time >= 3e-6, 3.3, 0.0), "vavdd": np.full_like(time, 3.3)}
+    return data
+
+
+@pytest.mark.parametrize("peak_first", [True, False])
+def test_start_known_answers_both_orders(peak_first):
+    values = figures.start_figures(start_record(peak_first))
+    assert values["il_peak_ma"] == pytest.approx(250.0)
+    assert values["il_min_ma"] == pytest.approx(-20.0)
+    assert values["vout_end_v"] == pytest.approx(1.2)
+    # vout enters the 2% band at 1.176 V, 26.46 us after run rose at 3 us
+    assert values["settle_us"] == pytest.approx(26.46, abs=0.01)
+
+
+def test_start_that_never_settles_fails():
+    data = start_record(True)
+    data["vout"] = np.clip(data["vout"], 0.0, 0.9)
+    with pytest.raises(figures.MeasureError):
+        figures.start_figures(data)
+
+
+def test_start_without_inductor_current_fails():
+    data = start_record(True)
+    del data["il"]
+    with pytest.raises(figures.MeasureError):
+        figures.start_figures(data)
+
+
 def test_missing_raw_fails(tmp_path):
     with pytest.raises(figures.MeasureError):
         figures.read_raw(tmp_path / "absent.raw")
@@ -240,6 +280,7 @@ def test_main_prints_figures(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert figures.main(["converter_figures.py", "steady"]) == 1
     assert figures.main(["converter_figures.py", "nonsense"]) == 2
+    assert figures.main(["converter_figures.py", "start"]) == 1
     source = ngspice_raw(tmp_path)
     os.replace(source, tmp_path / "converter.raw")
     assert figures.main(["converter_figures.py", "steady"]) == 1
