@@ -25,7 +25,7 @@ mc: cosim
 
 # Block benches at the crossings, kept out of CI. The table is printed even
 # when a row fails, and the verdict is the exit status.
-crossings: cosim
+crossings: cosim layout
 	@status=0; $(SIGNOFF) run crossings/crossings.toml -j 2 -v || status=$$?; \
 	  cat build/signoff/crossings/spec/table.md || status=1; exit $$status
 
