@@ -236,8 +236,10 @@ counts clock cycles), and take their figures after the first sleep zone as
 before; rising keeps its load from time zero. With that, steady20 at the slow
 corner at 3.3 V reached its first sleep zone at 14.6 us after 20 pulses, and
 its 27 us record held 13 whole cycles where 3 are needed. Records at 3.3 V are
-now 21 us for steady20 and 23 us for steady30; the 2.5 V runs, whose pulses
-carry about half the charge, keep 27 and 31 us.
+now 21 us for steady20 and 20 us for steady30 (at typ and fast the fourth charge start after the first sleep zone came at 18.3 to 18.5 us in steady20 and at 17.8 us in steady30); the 2.5 V runs, whose pulses
+carry about half the charge, keep 27 and 31 us. rising at 3.3 V ends at 40 us
+instead of 44 us: the output settled 17.6 us (typ) and 19.1 us (fast) after
+``run`` rose at 11.5 us, and the figure needs 5 us of hold after that.
 
 Drift probe on the extracted core
 ---------------------------------
