@@ -241,6 +241,31 @@ carry about half the charge, keep 27 and 31 us. rising at 3.3 V ends at 40 us
 instead of 44 us: the output settled 17.6 us (typ) and 19.1 us (fast) after
 ``run`` rose at 11.5 us, and the figure needs 5 us of hold after that.
 
+Slow corner: one stop for every steady run
+------------------------------------------
+
+In the CI run that followed (extracted core, load switched on at 12 us), all
+four steady runs at the slow corner at 2.5 V stopped with "timestep too small"
+at the same instant, 11.5918 us, in the first pulse after ``run`` rose. With
+the load held off until 12 us the four decks are the same up to that point,
+so one failed Newton iteration now takes all four with it, where before each
+run stopped or passed on its own. The same deck cut at 13 us ran through that pulse
+with any one change: the load on from time zero, ``reltol=5e-5``, or the
+schematic core in place of the extracted one (ngspice on copies of the CI
+run's deck). The rows they feed stay in
+``signoff/pending``.
+
+steady1 record after the load moved
+-----------------------------------
+
+In the same CI run steady1 at typ gave only two whole cycles in its 110 us
+record, so ``efficiency_1ma_typ``, ``efficiency_1ma`` and
+``controller_current`` had no value there. With no load through the
+calibration the output recovered to its first sleep zone at 13.8 us, and that
+sleep zone lasted 36.6 us at 1 mA; the next three charge starts came at 50.4,
+70.5 and 90.5 us, 20 us apart, so the fourth, which closes the third cycle,
+falls near 110.5 us, just after the record ended. The record is now 125 us.
+
 Drift probe on the extracted core
 ---------------------------------
 

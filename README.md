@@ -144,7 +144,8 @@ The block benches were also run once at four crossings that the locked corners
 leave out: ss at 3.3 V and -20 C, ff at 2.5 V and 100 C, and each process with
 the other passives. `make crossings` runs them outside CI in about 12 CPU
 minutes. All 37 items held there were met on the schematic netlists (SIGNOFF
-PASS). `doc/corners.rst` gives the table, the rows that stay at the locked
+PASS), in a run made before the zero comparator's core was extracted; the
+crossings now simulate the extracted core too and have not been run on it. `doc/corners.rst` gives the table, the rows that stay at the locked
 corners and what was not run.
 
 ## Operation
@@ -189,6 +190,12 @@ part trimmed at 100 C stays inside 11 to 19 mV at -20 C. A part trimmed at
 -20 C on a code far from mid-code reads 8 to 23 mV at 100 C. This is open
 (`zc_drift_hot` in `signoff/pending`).
 
+A part trimmed at 27 C stays inside the window at both ends. `make drift-room`
+(30 samples at each of typ, slow and fast, extracted zero comparator core,
+SIGNOFF PASS) reads 13.35 to 16.45 mV at -20 C and 11.96 to 18.25 mV at 100 C
+over the 90 samples. A reset release at room temperature therefore holds the
+threshold over the whole range; one at either end may not.
+
 ## Ports
 
 | Port | Kind | Level | Description |
@@ -225,7 +232,7 @@ is SystemVerilog in `rtl/`, run in ngspice through d_cosim and Verilator.
 | ec | cells/ec.spice | matched NMOS pair, folded cascode, common-source stage, always on |
 | pc | cells/pc.spice | 10:2 NMOS pair near pvdd, folded cascode, common-source stage, woken per pulse |
 | zc | cells/zc.spice | zc_core, bias mirrors, folded cascode, common-source and output stages, trim and select inverters |
-| zc_core | cells/zc_core.spice, layout/zc_core.py | 3:2 PMOS pair near ground, five binary steered trim fingers, a half finger steered by sel, two hv input switches; drawn |
+| zc_core | cells/zc_core.spice, layout/zc_core.py | 3:2 PMOS pair near ground, five binary steered trim fingers, a half finger steered by sel, two hv input switches; drawn, and simulated from its extraction in every run |
 | ton | cells/ton.spice | two starved ramps into PMOS capacitors in inversion, trip level from vref; 90 ns and a blanking tap |
 | ctrl | cells/ctrl.spice | static CMOS phase latches, blanking, wake-up and damping control |
 | driver | cells/driver.spice | non-overlap with a 6 ns dead zone, tapered chains into the power gates |
@@ -244,6 +251,8 @@ make typ        # steady and rising converter runs at the typical corner, figure
 make test       # builds the logic, runs the unit tests and signoff run on every configuration
 make mc         # the calibration bench with 30 fixed-seed mismatch samples
 make crossings  # the block benches at the four crossings, outside CI
+make drift-room # the zero comparator trimmed at 27 C and read at -20 C and 100 C, outside CI
+make start-from-zero  # the converter from 0 V at the fast corner, peak inductor current printed, outside CI
 make layout     # draws the zero comparator's matched core into build/layout/zc_core.gds
 ```
 
