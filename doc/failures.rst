@@ -266,6 +266,18 @@ sleep zone lasted 36.6 us at 1 mA; the next three charge starts came at 50.4,
 70.5 and 90.5 us, 20 us apart, so the fourth, which closes the third cycle,
 falls near 110.5 us, just after the record ended. The record is now 125 us.
 
+Trim fault after the back-annotation
+------------------------------------
+
+In the same CI run the planted fault ``trim_finger_wrong_side`` was no longer
+caught: its patch changed the schematic of the core, but every run now
+simulates the core from its layout, which the patch left as drawn. The patch
+now swaps the same two drain switches in ``layout/zc_core.py`` too, and the
+fault redraws the core (``make -B layout``). On a patched copy with the core
+redrawn, ``signoff sim signoff/ticos.toml zc_trim --corner slow,fast`` gave
+``zc_monotonic`` 0 at both corners (steps of -6.3 and -9.8 mV), so the row
+fails as the fault expects; the whole fault check has not been rerun.
+
 Drift probe on the extracted core
 ---------------------------------
 

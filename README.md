@@ -30,38 +30,43 @@ comparator, supply-independent delay units and blanking added.
 
 ## Results
 
-Figures from `signoff run signoff/ticos.toml` in the CI run of this tree (the
-run that `make test` and CI make), all on schematic netlists with estimated
-wire loads. The zero comparator's matched core is drawn and signed off on its
-own (see Layout below), but the converter runs still simulate it as a
-schematic, so no converter figure comes from an extracted layout. The slow
-corner's runs stop in ngspice now and then with "timestep too small", at a
-place that moves with every change to the netlist or the options
-(`doc/failures.rst`). A row that such a stop leaves without a value at one
-corner is open and stands in `signoff/pending` with its figures.
+Figures from the last CI run (`signoff run signoff/ticos.toml` in `.ci/run`
+on a clean clone of the tree before the steady1 record was lengthened and the
+trim fault was redrawn; that run ended in SIGNOFF FAIL for steady1 at typ and
+for the trim fault, both mended since, see `doc/failures.rst`; the mended
+tree has not had a whole CI run). Every
+converter, calibration and block run simulates the zero comparator's matched
+core from its extracted layout (Magic, with wiring capacitance) and the rest
+of the circuit from its schematic with estimated wire loads. steady1 at typ
+comes from `signoff sim signoff/ticos.toml steady1 --corner typ` on the
+125 us record, because the CI run's 110 us record held two whole cycles there
+(`doc/failures.rst`). At the slow corner every 2.5 V converter run stopped in
+ngspice with "timestep too small" (the four steady runs at 11.59 us, in the
+first pulse, rising at 19.05 us), so the rows they feed are open and stand in
+`signoff/pending`.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| function_typ, deviation from 1.2 V at 20 mA | at most 2% | 0.16% | | | met |
-| function, the same at every corner | at most 2% | 0.16% | stops at 15.1 us (0.10% before the split) | 0.16% | open |
-| vout_mean_10ma | 1.176 to 1.224 V | 1.2007 V | 1.2002 V | 1.2007 V | met |
-| vout_mean_30ma | 1.176 to 1.224 V | 1.2003 V | stops at 28.7 us | 1.2003 V | open |
-| ripple_1ma | at most 20 mV | 2.6 mV | stops at 58.5 us | 2.7 mV | open |
-| ripple_30ma | at most 20 mV | 2.3 mV | stops at 28.7 us | 2.4 mV | open |
-| efficiency_1ma_typ, 3.3 V | at least 80% | 85.6% | | | met |
-| efficiency_20ma_typ, 3.3 V | at least 80% | 87.8% | | | met |
-| efficiency_1ma, 3.3 V | at least 72% | 85.6% | 83.8% | 85.7% | met |
-| efficiency_20ma, 3.3 V | at least 72% | 87.8% | 85.9% | 88.1% | met |
-| controller_current at 1 mA | at most 30 uA | 16.3 uA | | | met |
-| startup, 10 mA from 1.0 V | at most 100 us | 17.6 us | not finished in 60 minutes | 19.1 us | open |
-| efficiency_20ma_stretch | at least 85% | 87.8% | | | met |
+| function_typ, deviation from 1.2 V at 20 mA | at most 2% | 0.157% | | | met |
+| function, the same at every corner | at most 2% | 0.157% | stopped at 11.59 us | 0.160% | open |
+| vout_mean_10ma | 1.176 to 1.224 V | 1.2007 V | stopped at 11.59 us | 1.2007 V | open |
+| vout_mean_30ma | 1.176 to 1.224 V | 1.2003 V | stopped at 11.59 us | 1.2003 V | open |
+| ripple_1ma | at most 20 mV | 2.64 mV (signoff sim) | stopped at 11.59 us | 2.68 mV | open |
+| ripple_30ma | at most 20 mV | 2.34 mV | stopped at 11.59 us | 2.37 mV | open |
+| efficiency_1ma_typ, 3.3 V | at least 80% | 85.6% (signoff sim) | | | met |
+| efficiency_20ma_typ, 3.3 V | at least 80% | 87.9% | | | met |
+| efficiency_1ma, 3.3 V | at least 72% | 85.6% (signoff sim) | 83.8% | 85.7% | met |
+| efficiency_20ma, 3.3 V | at least 72% | 87.9% | 85.9% | 88.0% | met |
+| controller_current at 1 mA | at most 30 uA | 16.3 uA (signoff sim) | | | met |
+| startup, 10 mA from 1.0 V | at most 100 us | not finished in 75 minutes (17.6 us on the schematic core) | stopped at 19.05 us | not finished in 75 minutes (19.1 us on the schematic core) | open |
+| efficiency_20ma_stretch | at least 85% | 87.9% | 85.9% | 88.0% | met |
 | undershoot, model_agreement | | | | | open, no model yet |
 | logic_bench, logic_reset, flow rows | | | | | open, not built yet |
 
 The switching frequency at the typical corner is 50 kHz at 1 mA, 500 kHz at
-10 mA, 1.0 MHz at 20 mA and 1.5 MHz at 30 mA (steady benches, schematic). At
-each NMOS turn-off 31 to 49 mA still flows over the three corners, which the
-body diode then carries.
+10 mA, 1.0 MHz at 20 mA and 1.5 MHz at 30 mA (steady benches of the same run,
+extracted core). At each NMOS turn-off 31 to 49 mA still flows at typ, fast and
+slow at 3.3 V, which the body diode then carries.
 
 The block rows below were run bench by bench with `signoff sim` on the
 schematic when the zero comparator gained its half finger, before its core
@@ -85,6 +90,11 @@ samples.
 | ec_delay at 1 mV overdrive | at most 300 ns | 176 ns | ec_block, typ, slow, fast | met |
 | pc_threshold | 40 to 100 mV | 44.7 to 89.9 mV | pc_block, typ, slow, fast, 30 samples | met |
 | pc_recovery, pc_delay | at most 20 ns each | 9.8 ns, 10.5 ns | pc_block, typ, slow, fast | met |
+
+On the extracted core, `signoff sim signoff/ticos.toml cal -j 2` (30 samples at typ, slow
+and fast) gave zc_threshold 14.45 to 15.61 mV, zc_spread at most 2.30 mV, zc_centre -0.55 to
+0.40 mV and zc_centre_mean -0.05 mV, all met, and the last CI run gave zc_drift_hot 10.75 to
+21.55 mV at typ (30 samples).
 
 The hot drift row is open and stands in `signoff/pending`. The section on
 temperature below gives its cause.
@@ -120,7 +130,7 @@ where the switch's gate drive is lowest, that outweighs the wiring.
 CI prints the CPU time of every run and the sum over every simulation. The
 converter runs take 10 to 35 CPU minutes each (rising is the longest, and the
 slow rising run is stopped by its 60-minute limit), and the whole of CI about
-544 CPU minutes and 98 minutes of wall time on 8 cores (the last CI run) against the budget of 180, so CI does not yet fit a
+683 CPU minutes and 132 minutes of wall time on 8 cores (the last CI run, extracted core) against the budget of 180, so CI does not yet fit a
 2-core machine. `cpu_time` in `signoff/pending` and `doc/failures.rst` give the
 cause and the attempts. A cal run takes 11 to 19 s, a zc_drift run about 5 s,
 an ec_block run 0.9 s and a pc_block run 1.4 s, so their 90 samples each add
