@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVERTER_BENCHES := steady1 steady10 steady20 steady30 rising
-STEADY_BENCHES := steady1 steady10 steady20 steady30
+JOBS ?= 4
 
 .PHONY: all typ corners mc crossings drift-room start-from-zero layout layout-png pytest test clean
 
@@ -12,15 +12,17 @@ all: cosim
 
 include rtl/rtl.mk
 
-typ: cosim
-	$(SIGNOFF) sim signoff/ticos.toml $(CONVERTER_BENCHES) --corner typ
+typ: cosim layout
+	$(SIGNOFF) sim crossings/converter.toml $(CONVERTER_BENCHES) --corner typ
 
-# The steady runs again at the slow and fast corners, figures printed.
-corners: cosim
-	$(SIGNOFF) sim signoff/ticos.toml $(STEADY_BENCHES) --corner slow
-	$(SIGNOFF) sim signoff/ticos.toml $(STEADY_BENCHES) --corner fast
+# The converter benches at the three corners, judged against the converter
+# rows, kept out of CI (about 500 CPU minutes). The table is printed even when
+# a row fails, and the verdict is the exit status.
+corners: cosim layout
+	@status=0; $(SIGNOFF) run crossings/converter.toml -j $(JOBS) -v || status=$$?; \
+	  cat build/signoff/converter/spec/table.md || status=1; exit $$status
 
-mc: cosim
+mc: cosim layout
 	$(SIGNOFF) sim signoff/ticos.toml cal --samples 30
 
 # Block benches at the crossings, kept out of CI. The table is printed even

@@ -9,7 +9,7 @@
 
 * We use reltol=3e-4 rather than 1e-4 here. The thresholds move by under 1 uV,
 * and the run takes a quarter less CPU time, which CI needs for 90 samples.
-.options method=gear reltol=3e-4
+.options method=gear reltol=3e-4 klu
 .csparam half_h={vdd/2}
 .csparam half_l={vddl/2}
 

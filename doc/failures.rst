@@ -182,6 +182,36 @@ the IP at 1 MHz, so it was left. The rising bench charges the filter from
 looser tolerances that would halve the points a pulse stop the runs, as the
 table above shows, so ``cpu_time`` stays in ``signoff/pending``.
 
+CI did not land
+---------------
+
+The CI run of the tree with the extracted core did not finish within its 120
+minutes. It took 683 CPU minutes, 132 minutes of wall time on 8 cores, and CI
+may run on 2 cores. Of the 683 minutes, the 21 converter runs (five benches at
+three corners, and steady1 and steady20 again at 3.3 V for the efficiency rows,
+which signoff runs at typ and fast too) took about 450. A converter run cannot
+be made short enough. A steady run holds the ramp of the supplies and the 9.5
+us calibration (about 5,000 accepted points), the recovery from the 1.18 V
+precharge in back-to-back pulses (12 pulses at 10 mA, 21,700 points) and three
+whole cycles (2,200 points each at 10 mA), and every pulse costs about 1,750
+points at about 43 ms a point (3.2 Newton iterations of 7.7 ms to load some
+640 PSP transistors, and a quarter of the points rejected). The points sit on
+the switching edges, each about 300 to 800, while the slopes between them take
+steps of 1 to 2 ns (steady10 at typ, the CI run's waveform). The looser
+tolerances that would cut them stop the runs (see above), so each steady run
+costs 20 to 30 CPU minutes and the rising bench, about 200 pulses, over an
+hour. Twenty-one of them cannot fit 180 CPU minutes.
+
+The converter benches now run outside CI, in ``crossings/converter.toml``
+(``make typ`` and ``make corners``), whose rows repeat the converter rows of
+the specification. CI lists those rows in ``signoff/pending`` with the last
+figures. The model bench, which CI runs, still simulates the whole converter
+on transistors at 10 mA at the typical corner. The calibration bench uses KLU,
+which cut one sample from 56 s to 40 s with the same figures; the converter
+deck does not, because ngspice stopped a KLU run of steady10 with "out of
+memory" before its first step. CI's own budget is in ``.ci/budget``, and
+``.ci/run`` prints it with what each bench spent.
+
 Tighter tolerances at 2.5 V only
 --------------------------------
 
