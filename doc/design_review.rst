@@ -49,7 +49,9 @@ the case stands in ``signoff/pending``.
        ``cal_fault`` and still starts.
      - Benches ``cal_open_vcal``, ``cal_no_ibias`` and ``cal_avdd_ramp`` with
        rows on ``cal_fault``, ``trim_code`` and ``run_high`` at every corner.
-       The logic's own bench is not built yet.
+       The logic bench (``make logic``, row ``logic_bench``) runs both rails,
+       stuck comparators and each check failing alone and together, and the
+       planted fault ``sar_wrong_decision`` fails it.
    * - R4
      - Fingers added to one side give a one-sided logarithmic range and a
        residual near the whole window at 100 C.

@@ -61,7 +61,9 @@ first pulse, rising at 19.05 us), so the rows they feed are open and stand in
 | startup, 10 mA from 1.0 V | at most 100 us | not finished in 75 minutes (17.6 us on the schematic core) | stopped at 19.05 us | not finished in 75 minutes (19.1 us on the schematic core) | open |
 | efficiency_20ma_stretch | at least 85% | 87.9% | 85.9% | 88.0% | met |
 | undershoot, model_agreement | | | | | open, no model yet |
-| logic_bench, logic_reset, flow rows | | | | | open, not built yet |
+| logic_bench, failed testbench cases | 0 | 0 (signoff sim, no corner) | | | met |
+| logic_reset, unknown output samples | 0 | 0 (signoff sim, no corner) | | | met |
+| flow rows | | | | | open, not built yet |
 
 The switching frequency at the typical corner is 50 kHz at 1 mA, 500 kHz at
 10 mA, 1.0 MHz at 20 mA and 1.5 MHz at 30 mA (steady benches of the same run,
@@ -260,17 +262,49 @@ everything that failed is listed in `signoff/pending`.
 make typ        # steady and rising converter runs at the typical corner, figures printed
 make test       # builds the logic, runs the unit tests and signoff run on every configuration
 make mc         # the calibration bench with 30 fixed-seed mismatch samples
+make logic      # the calibration logic's cocotb testbench and reset test in Icarus Verilog
 make crossings  # the block benches at the four crossings, outside CI
 make drift-room # the zero comparator trimmed at 27 C and read at -20 C and 100 C, outside CI
 make start-from-zero  # the converter from 0 V at the fast corner, peak inductor current printed, outside CI
 make layout     # draws the zero comparator's matched core into build/layout/zc_core.gds
 ```
 
-ngspice 45 with d_cosim, Verilator, Python 3 with NumPy and pytest, and the IHP
-SG13G2 PDK under `$PDK_ROOT` are needed, and KLayout's Python module for the
+ngspice 45 with d_cosim, Verilator, Icarus Verilog 13, Python 3 with NumPy,
+pytest and cocotb 2.1, and the IHP SG13G2 PDK under `$PDK_ROOT` are needed, and KLayout's Python module for the
 layout (`$PYTHON_EXE` if it is set, otherwise `python3`). `.ci/run` is the CI entry. It prints
 the open items, the CPU time of every bench run and the wall time of the whole
 run.
+
+### Calibration logic bench
+
+`make logic` runs `benches/logic.py`, which signoff runs as the command bench
+`logic`. It simulates `rtl/zc_cal.sv` in Icarus Verilog twice and prints
+`bench_failures` and `reset_unknowns`, which must both be 0.
+
+The cocotb testbench (`benches/zc_cal_bench.py`) drives the logic from a model
+of the comparator on vcal, which answers `zout` high when its threshold at the
+probed code is above 15 mV and gives the wrong answer for the first 300 ns after
+each clock edge. Every case is compared edge by edge with the search expected
+from `benches/zc_cal_model.py`: the codes probed with `sel` high, the code and
+`cal_fault` when `sel` falls, and `run` and `done` one clock later and for 12
+clocks after. A failed case is printed as a missed case and counted.
+
+| Cases | Count | Expected |
+|---|---|---|
+| 15 mV crossed just above each code 0 to 31 | 32 | that code, or mid-code with `cal_fault` for 0 and 31 |
+| uneven but monotonic steps | 6 | the last code below 15 mV |
+| stuck high, stuck low, check low failed, check high failed (also at code 30), both failed | 6 | mid-code with `cal_fault` |
+| noise or drift under half an LSB | 9 | one of the two codes at the crossing, no `cal_fault` |
+| reset asserted in each state, in SEARCH at each bit, on the fault path and after a failed check | 15 | every register at its reset value, then a whole new search |
+
+The reset test (`benches/zc_cal_reset_tb.sv`) holds `rst_n` low with `zout`
+at 0, 1, x and z, releases it, asserts it again during the search and releases
+it once more. Every output is sampled every 50 ns and at each change, and
+`reset_unknowns` counts the samples with an x or z bit. On this tree
+`signoff sim signoff/ticos.toml logic --corner typ` gave 0 of 69 cases missed
+and 0 of 964 samples unknown, in about 2 s of CPU time. With the planted fault
+`tests/faults/sar_wrong_decision.patch` (bit 2 never cleared) the same bench
+missed 38 cases.
 
 The design review and its coverage are in `doc/design_review.rst`, and every
 design failure met so far, with its cause and fix, is in `doc/failures.rst`.
