@@ -304,7 +304,7 @@ it once more. Every output is sampled every 50 ns and at each change, and
 `signoff sim signoff/ticos.toml logic --corner typ` gave 0 of 69 cases missed
 and 0 of 964 samples unknown, in about 2 s of CPU time. With the planted fault
 `tests/faults/sar_wrong_decision.patch` (bit 2 never cleared) the same bench
-missed 38 cases.
+missed 40 cases.
 
 The design review and its coverage are in `doc/design_review.rst`, and every
 design failure met so far, with its cause and fix, is in `doc/failures.rst`.
