@@ -302,7 +302,7 @@ at 0, 1, x and z, releases it, asserts it again during the search and releases
 it once more. Every output is sampled every 50 ns and at each change, and
 `reset_unknowns` counts the samples with an x or z bit. On this tree
 `signoff sim signoff/ticos.toml logic --corner typ` gave 0 of 69 cases missed
-and 0 of 964 samples unknown, in about 2 s of CPU time. With the planted fault
+and 0 of 964 samples unknown, in 3 s of CPU time. With the planted fault
 `tests/faults/sar_wrong_decision.patch` (bit 2 never cleared) the same bench
 missed 40 cases.
 
