@@ -7,8 +7,9 @@
 .include ../cells/lshift_down.spice
 .include ../rtl/zc_cal_logic.spice
 
-* We use reltol=3e-4 rather than 1e-4 here. The thresholds move by under 1 uV,
-* and the run takes a quarter less CPU time, which CI needs for 90 samples.
+* We use reltol=3e-4 rather than 1e-4 here, and KLU. The thresholds move by
+* under 1 uV with the tolerance and not at all with KLU, and each takes about a
+* quarter off the run's CPU time, which CI needs for 90 samples.
 .options method=gear reltol=3e-4 klu
 .csparam half_h={vdd/2}
 .csparam half_l={vddl/2}

@@ -2,7 +2,7 @@ ctrl block: phase sequence, blanking reads and fault mode
 .include "cells/ctrl.spice"
 .include "cells/driver.spice"
 .include "cells/power.spice"
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e12 klu
 
 vavdd avdd 0 {vdd}
 

@@ -2,7 +2,7 @@ zero comparator threshold at every trim code
 .include ../cells/bias.spice
 .include ../cells/zc_core.spice
 .include ../cells/zc.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .csparam vdd={vdd}
 
 vavdd avdd 0 {vdd}

@@ -105,14 +105,16 @@ the case stands in ``signoff/pending``.
      - medium
      - A damping switch from sw to vout, on whenever no phase is active.
        Faults aimed at short block benches.
-     - Row ``sleep_ring``. ``.ci/run`` prints the CPU time of every bench
-       run and the sum over every simulation. The ring is damped, but CI does
-       not close: the last CI run took 683 CPU minutes and 132 minutes on 8
-       cores (extracted core), because the kit's compiled
-       transistors need tight tolerances on every edge (about 1400 time points
-       a pulse) and each steady run first recovers the 1.18 V start and the
-       sag of the calibration with back-to-back pulses. ``doc/failures.rst``
-       records the attempts. Listed as ``cpu_time``.
+     - Row ``sleep_ring``. The ring is damped, but a converter run still
+       costs 20 to 30 CPU minutes (about 1,750 time points a pulse on the
+       kit's compiled transistors), and the whole of CI took 683 CPU minutes
+       with the 21 converter runs in it. Those runs now go outside CI
+       (``make corners``, ``crossings/converter.toml``), the model bench
+       keeps one 10 mA converter run at typical in CI, and the locked
+       converter rows stand in ``signoff/pending``. ``.ci/run`` prints the
+       budget of ``.ci/budget`` against the time each bench spent, and the
+       CPU time summed over every simulation. ``doc/failures.rst`` records
+       the attempts. Listed as ``cpu_time``.
    * - R9
      - The charge per pulse in the plan's table was wrong (23 nC at 3.3 V).
      - low

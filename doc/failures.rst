@@ -206,9 +206,11 @@ The converter benches now run outside CI, in ``crossings/converter.toml``
 (``make typ`` and ``make corners``), whose rows repeat the converter rows of
 the specification. CI lists those rows in ``signoff/pending`` with the last
 figures. The model bench, which CI runs, still simulates the whole converter
-on transistors at 10 mA at the typical corner. The calibration bench uses KLU,
-which cut one sample from 56 s to 40 s with the same figures; the converter
-deck does not, because ngspice stopped a KLU run of steady10 with "out of
+on transistors at 10 mA at the typical corner. The calibration, trim-step and control
+benches use KLU, which cut one calibration sample from 56 s to 40 s, zc_trim
+at the slow corner from 308 s to 153 s and ctrl_block from 120 s to 92 s with
+the same figures (``signoff sim``, machine shared with other runs); the
+converter deck does not, because ngspice stopped a KLU run of steady10 with "out of
 memory" before its first step. CI's own budget is in ``.ci/budget``, and
 ``.ci/run`` prints it with what each bench spent.
 
