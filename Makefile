@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVERTER_BENCHES := steady1 steady10 steady20 steady30 rising
 STEADY_BENCHES := steady1 steady10 steady20 steady30
 
-.PHONY: all typ corners mc crossings drift-room start-from-zero layout layout-png pytest test clean
+.PHONY: all typ corners mc crossings drift-room start-from-zero layout layout-png flow flow-png pytest test clean
 
 all: cosim
 
@@ -53,6 +53,19 @@ build/layout/zc_core.gds: layout/zc_core.py
 # The picture in doc/ is committed, so this is run by hand after a change.
 layout-png: build/layout/zc_core.gds layout/render.py
 	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/render.py build/layout/zc_core.gds doc/zc_core_layout.png
+
+# The calibration logic through the stock OpenROAD flow, figures printed
+FLOW_GDS := build/flow/results/ihp-sg13g2/zc_cal/base/6_final.gds
+
+flow:
+	$(PYTHON) flow/run.py
+
+$(FLOW_GDS):
+	$(PYTHON) flow/run.py
+
+# The picture in doc/ is committed, so this is run by hand after a change.
+flow-png: $(FLOW_GDS) flow/render.py
+	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) flow/render.py $(FLOW_GDS) doc/zc_cal_routed.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -61,7 +61,7 @@ first pulse, rising at 19.05 us), so the rows they feed are open and stand in
 | startup, 10 mA from 1.0 V | at most 100 us | not finished in 75 minutes (17.6 us on the schematic core) | stopped at 19.05 us | not finished in 75 minutes (19.1 us on the schematic core) | open |
 | efficiency_20ma_stretch | at least 85% | 87.9% | 85.9% | 88.0% | met |
 | undershoot, model_agreement | | | | | open, no model yet |
-| logic_bench, logic_reset, flow rows | | | | | open, not built yet |
+| logic_bench, logic_reset | | | | | open, not built yet |
 
 The switching frequency at the typical corner is 50 kHz at 1 mA, 500 kHz at
 10 mA, 1.0 MHz at 20 mA and 1.5 MHz at 30 mA (steady benches of the same run,
@@ -157,6 +157,24 @@ minutes. All 37 items held there were met on the schematic netlists (SIGNOFF
 PASS), in a run made before the zero comparator's core was extracted; the
 crossings now simulate the extracted core too and have not been run on it. `doc/corners.rst` gives the table, the rows that stay at the locked
 corners and what was not run.
+
+### Logic flow
+
+`make flow` takes the calibration logic through the stock OpenROAD flow for
+ihp-sg13g2 to a routed block and times it at the slow and fast Liberty
+corners with a 5% derate (`doc/flow.rst`). The figures come from
+`signoff sim signoff/ticos.toml flow --corner typ`, on the routed layout
+extracted with OpenRCX. Each slack is the worse of setup and hold at that
+corner.
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| flow_slack_slow | at least 0 ns | 0.376 ns (hold; setup 47.95 ns) | met |
+| flow_slack_fast | at least 0 ns | 0.099 ns (hold; setup 48.57 ns) | met |
+| flow_violations | 0 | 0 | met |
+
+The block is 119.8 um square with 172 cells (26 flip-flops). The flow and its
+timing took 176 s of CPU time on one core, which the CI run now adds.
 
 ## Operation
 
@@ -264,11 +282,15 @@ make crossings  # the block benches at the four crossings, outside CI
 make drift-room # the zero comparator trimmed at 27 C and read at -20 C and 100 C, outside CI
 make start-from-zero  # the converter from 0 V at the fast corner, peak inductor current printed, outside CI
 make layout     # draws the zero comparator's matched core into build/layout/zc_core.gds
+make flow       # zc_cal through the stock OpenROAD flow into build/flow, slack and route violations printed
+make flow-png   # the routed block's picture, doc/zc_cal_routed.png
 ```
 
 ngspice 45 with d_cosim, Verilator, Python 3 with NumPy and pytest, and the IHP
 SG13G2 PDK under `$PDK_ROOT` are needed, and KLayout's Python module for the
-layout (`$PYTHON_EXE` if it is set, otherwise `python3`). `.ci/run` is the CI entry. It prints
+layout (`$PYTHON_EXE` if it is set, otherwise `python3`). The flow needs
+OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, Yosys (with its
+built-in `read_slang`) and KLayout. `.ci/run` is the CI entry. It prints
 the open items, the CPU time of every bench run and the wall time of the whole
 run.
 
