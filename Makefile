@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVERTER_BENCHES := steady1 steady10 steady20 steady30 rising
 STEADY_BENCHES := steady1 steady10 steady20 steady30
 
-.PHONY: all typ corners mc crossings drift-room start-from-zero layout layout-png pytest test clean
+.PHONY: all typ corners mc model crossings drift-room start-from-zero layout layout-png pytest test clean
 
 all: cosim
 
@@ -22,6 +22,10 @@ corners: cosim
 
 mc: cosim
 	$(SIGNOFF) sim signoff/ticos.toml cal --samples 30
+
+# The event-driven model from block runs at typ, against one transistor run at 10 mA
+model: cosim layout
+	$(SIGNOFF) sim signoff/ticos.toml model --corner typ
 
 # Block benches at the crossings, kept out of CI. The table is printed even
 # when a row fails, and the verdict is the exit status.

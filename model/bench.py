@@ -1,0 +1,114 @@
+#!/usr/bin/env python3
+"""Command benches of the event-driven model: model (with one transistor converter run) and model_params."""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+import blocks
+import ticos_model as model
+from blocks import ModelError
+
+import converter_figures
+
+# Transistor run
+# The filter starts at 1.21 V with the 10 mA load on from time zero, so the
+# output has fallen just below the reference when run rises near 11.5 us and
+# one pulse brings it into the sleep zone. Three whole cycles of about 2 us
+# follow, as the steady benches measure them, so 20.5 us holds five pulses
+# against the dozen back-to-back pulses that the 1.18 V start takes.
+CONVERTER_LOAD = 10e-3
+CONVERTER_START = 1.21
+CONVERTER_STOP = 20.5e-6
+
+STEADY_LOAD = 10e-3
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def parameters(runner, header, netlist, vdd):
+    figures = blocks.block_figures(runner, header, netlist, vdd)
+    figures.update(blocks.derived(figures))
+    figures["dead_time_ns"] = model.dead_time(figures["dead_pn_ns"], figures["dead_np_ns"])
+    return figures, model.Parameters.from_figures(figures)
+
+
+def threshold_noise(runner, header, netlist, vdd, code):
+    text = blocks.deck("zero and error comparators held at their trip points", header, netlist,
+                       blocks.noise_deck(vdd, code))
+    return blocks.jitter(model.read_figures(runner.run("noise", text)))
+
+
+def transistor_fsw(runner, header, netlist):
+    cells = blocks.library_cells(Path(netlist).read_text(errors="replace"))
+    text = blocks.converter_deck(header, netlist, cells, CONVERTER_LOAD, CONVERTER_START,
+                                 CONVERTER_STOP)
+    runner.run("converter", text)
+    try:
+        data = converter_figures.read_raw(str(runner.folder / "converter.raw"))
+        return converter_figures.steady_figures(data)
+    except converter_figures.MeasureError as error:
+        raise ModelError(f"converter: {error}") from error
+
+
+def main(argv):
+    if argv not in ([], ["params"]):
+        print("usage: bench.py [params]", file=sys.stderr)
+        return 2
+    full = argv == []
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"model: environment: {error}", file=sys.stderr)
+        return 1
+
+    runner = blocks.Runner(folder)
+    try:
+        figures, params = parameters(runner, header, netlist, vdd)
+        if full:
+            figures.update(threshold_noise(runner, header, netlist, vdd, int(figures["zc_code"])))
+        for name, value in figures.items():
+            emit(name, value)
+
+        started = resource.getrusage(resource.RUSAGE_SELF).ru_utime
+        steady = model.steady_state(params, STEADY_LOAD)
+        emit("model_fsw_khz", steady["fsw_khz"])
+        emit("model_efficiency_pct", steady["efficiency_pct"])
+        emit("model_vout_mean_v", steady["vout_mean_v"])
+        emit("model_ripple_mv", steady["ripple_mv"])
+        emit("model_nmos_off_ma", steady["nmos_off_ma"])
+
+        if full:
+            undershoot, _, _ = model.load_step(params)
+            emit("undershoot_mv", 1e3 * undershoot)
+            start = model.soft_start(params)
+            emit("model_start_peak_ma", start["peak_ma"])
+            emit("model_start_settle_us", start["settle_us"])
+        emit("model_cpu_s", resource.getrusage(resource.RUSAGE_SELF).ru_utime - started)
+
+        if full:
+            converter = transistor_fsw(runner, header, netlist)
+            for name in ("fsw_khz", "cycles", "window_us", "vout_mean_v", "ripple_mv",
+                         "efficiency_pct", "nmos_off_ma"):
+                emit(f"converter_{name}", converter[name])
+            error = abs(steady["fsw_khz"] - converter["fsw_khz"]) / converter["fsw_khz"]
+            emit("fsw_error_pct", 100.0 * error)
+    except ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        for name, seconds in runner.cpu.items():
+            print(f"model: {name} took {seconds:.1f} CPU seconds", file=sys.stderr)
+        return 1
+
+    for name, seconds in runner.cpu.items():
+        emit(f"{name}_cpu_s", seconds)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

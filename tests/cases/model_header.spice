@@ -1,0 +1,2 @@
+* corner header for the model's deck tests
+.param vdd=3.3

@@ -1,0 +1,3 @@
+deck whose include is not there
+.include nowhere.spice
+.end
