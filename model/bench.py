@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Command benches of the event-driven model: model (with one transistor converter run) and model_params."""
+"""Command benches of the event-driven model, model and model_params."""
 
 import os
 import resource
@@ -13,14 +13,20 @@ from blocks import ModelError
 import converter_figures
 
 # Transistor run
-# The filter starts at 1.21 V with the 10 mA load on from time zero, so the
-# output has fallen just below the reference when run rises near 11.5 us and
-# one pulse brings it into the sleep zone. Three whole cycles of about 2 us
-# follow, as the steady benches measure them, so 20.5 us holds five pulses
-# against the dozen back-to-back pulses that the 1.18 V start takes.
+# The filter starts at 1.216 V with the 10 mA load on from time zero. By the
+# time run rises near 11.5 us the output has lost 11.5 mV to the load and
+# about 4 mV back into pvdd through the power stage while pvdd ramps past it,
+# so it sits just above the error comparator's trip. The first pulse then
+# comes from the sleep zone as in the steady state, near 12 us, and a single
+# pulse follows each trip. An output below the trip at run would take a
+# second, back-to-back pulse, because the error comparator stays high for its
+# delay. The three whole cycles of about 2 us after the first sleep zone end
+# near 20 us, and the record stops at 21.5 us, short of the next pulse. It
+# holds five pulses in place of the dozen back-to-back pulses that the steady
+# benches' 1.18 V start takes.
 CONVERTER_LOAD = 10e-3
-CONVERTER_START = 1.21
-CONVERTER_STOP = 20.5e-6
+CONVERTER_START = 1.216
+CONVERTER_STOP = 21.5e-6
 
 STEADY_LOAD = 10e-3
 

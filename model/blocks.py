@@ -311,7 +311,7 @@ def block_figures(runner, header, netlist, vdd):
 
 
 def derived(figures):
-    """The controller currents and the dead time that the model takes from the block figures."""
+    """The controller currents that the model takes from the block figures."""
     idle = (figures["ec_current_ua"] + figures["pc_asleep_ua"] + figures["zc_asleep_ua"]
             + 2 * figures["idle_current_ua"])
     awake = (figures["pc_awake_ua"] - figures["pc_asleep_ua"]

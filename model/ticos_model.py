@@ -9,10 +9,11 @@ from dataclasses import dataclass, fields
 import numpy as np
 
 # Integration steps
-# The conduction phases are integrated by RK4 at 0.5 ns, which stays within
-# 1 nA and 1 nV of the closed form over a whole pulse (tests/test_model.py).
-# With the inductor current at zero the output only integrates the load, and
-# the load is piecewise linear with its corners taken as events, so RK4 is
+# The conduction phases are integrated by RK4 at 0.5 ns. That stays within
+# 1 nA and 1 nV of the closed form over a whole on-time or discharge
+# (tests/test_model.py) and keeps the record fine enough for the ripple's
+# extremes. With the inductor current at zero the output only integrates the
+# load, which is piecewise linear with its corners taken as events, so RK4 is
 # exact there and the sleep zone takes 10 ns steps.
 STEP = 0.5e-9
 SLEEP_STEP = 10e-9
@@ -47,19 +48,21 @@ FIGURES = {
     "ec_delay": ("ec_delay_ns", 1e-9),
     "pc_threshold": ("pc_threshold_mv", 1e-3),
     "pc_delay": ("pc_delay_ns", 1e-9),
+    "pc_wake": ("pc_wake_ns", 1e-9),
     "zc_threshold": ("zc_threshold_mv", 1e-3),
     "zc_delay": ("zc_delay_ns", 1e-9),
+    "zc_wake": ("zc_wake_ns", 1e-9),
     "drive_energy": ("drive_nj", 1e-9),
     "csw": ("csw_pf", 1e-12),
     "controller_idle": ("controller_idle_ua", 1e-6),
     "comparators_awake": ("comparators_awake_ua", 1e-6),
 }
 
-# Fields that must be positive; the dead times may take any sign, because
-# an overlap is what a broken driver shows.
+# Fields that must be positive. The dead times may take either sign, because
+# a broken driver shows an overlap.
 POSITIVE = ("vin", "ton", "tblank", "rp", "rn", "diode_v", "pc_threshold", "zc_threshold")
-NON_NEGATIVE = ("gate_delay_p", "gate_delay_n", "diode_r", "ec_delay", "pc_delay", "zc_delay",
-                "drive_energy", "csw", "controller_idle", "comparators_awake")
+NON_NEGATIVE = ("gate_delay_p", "gate_delay_n", "diode_r", "ec_delay", "pc_delay", "pc_wake",
+                "zc_delay", "zc_wake", "drive_energy", "csw", "controller_idle", "comparators_awake")
 
 
 @dataclass(frozen=True)
@@ -79,8 +82,10 @@ class Parameters:
     ec_delay: float
     pc_threshold: float
     pc_delay: float
+    pc_wake: float
     zc_threshold: float
     zc_delay: float
+    zc_wake: float
     drive_energy: float
     csw: float
     controller_idle: float
@@ -259,7 +264,9 @@ class Converter:
 
     The control is in one of three states: charge (a PMOS turn-on is pending
     or the PMOS conducts), discharge (from the PMOS turn-off to the NMOS
-    turn-off) and idle (the zero comparator has ended the pulse).
+    turn-off) and idle (the zero comparator has ended the pulse). The peak and
+    zero comparators are woken when a charge is asked for from idle, and stay
+    awake through back-to-back pulses.
     """
 
     def __init__(self, p, load, vcap, il=0.0, time=0.0, eout=None):
@@ -278,6 +285,7 @@ class Converter:
         self.charge_start = -math.inf
         self.charge_end = -math.inf
         self.nmos_off = -math.inf
+        self.woken = -math.inf
         self.peak_armed = False
         self.zero_armed = False
 
@@ -309,7 +317,12 @@ class Converter:
 
     # Control
 
+    # An overlap of the switches is taken as no dead time, and the
+    # shoot-through current it would draw is not modelled.
+
     def request_charge(self):
+        if self.control == "idle" and self.time > self.nmos_off:
+            self.woken = self.time
         self.control = "charge"
         start = max(self.time + self.p.gate_delay_p, self.nmos_off + max(self.p.dead_np, 0.0))
         self.schedule(start, "pmos_on")
@@ -375,12 +388,12 @@ class Converter:
         if self.switch == "p" and self.peak_armed:
             tc = crossing(time, dt, peak_input(p, il0), peak_input(p, il1))
             if tc is not None:
-                read = self.charge_start + p.tblank
+                read = max(self.charge_start + p.tblank, self.woken + p.pc_wake)
                 found.append((max(tc + p.pc_delay, read) + p.gate_delay_p, "charge_end", True))
         if self.switch == "n" and self.zero_armed:
             tc = crossing(time, dt, zero_input(p, il0), zero_input(p, il1))
             if tc is not None:
-                read = self.charge_end + p.tblank
+                read = max(self.charge_end + p.tblank, self.woken + p.zc_wake)
                 found.append((max(tc + p.zc_delay, read) + p.gate_delay_n, "nmos_off", True))
         before = error_input(p, self.vout(time, il0, vcap0))
         after = error_input(p, self.vout(time + dt, il1, vcap1))

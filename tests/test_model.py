@@ -27,7 +27,8 @@ def ideal(**changes):
     values = dict(
         vin=3.3, ton=90e-9, tblank=1e-12, rp=1e-6, rn=1e-6, dead_pn=0.0, dead_np=0.0,
         gate_delay_p=0.0, gate_delay_n=0.0, diode_v=0.7, diode_r=0.0, ec_offset=1e-3,
-        ec_delay=0.0, pc_threshold=10.0, pc_delay=0.0, zc_threshold=1e-12, zc_delay=0.0,
+        ec_delay=0.0, pc_threshold=10.0, pc_delay=0.0, pc_wake=0.0, zc_threshold=1e-12,
+        zc_delay=0.0, zc_wake=0.0,
         drive_energy=0.0, csw=0.0, controller_idle=0.0, comparators_awake=0.0,
         inductor_r=0.0, esr=0.0, capacitance=1.0)
     values.update(changes)
@@ -72,6 +73,14 @@ def test_peak_comparator_ends_the_charge_after_its_delay():
     # with 0.5 ohm the ramp bends: i(t) = 4.2 A (1 - exp(-t / 2 us))
     trip = -2e-6 * math.log(1 - 0.1 / 4.2)
     assert converter.charge_ends[0][0] == pytest.approx(trip + 10e-9, abs=0.2e-9)
+
+
+def test_peak_comparator_is_read_once_awake():
+    # woken with the charge request, it is read 50 ns later, after its 47.6 ns trip
+    p = ideal(rp=0.5, pc_threshold=0.05, tblank=20e-9, pc_wake=50e-9)
+    converter = model.Converter(p, model.Load.constant(0.0), 1.2, eout=True)
+    converter.advance(1e-6)
+    assert converter.charge_ends[0][0] == pytest.approx(50e-9, abs=1e-12)
 
 
 def test_zero_comparator_lead_and_delay():

@@ -1,0 +1,268 @@
+Event-driven model
+==================
+
+The model in ``model/ticos_model.py`` follows the converter from one switch
+event to the next. It holds the power stage, the filter and the control, and
+takes every parameter from block simulations at the corner it is run at. It
+is what the specification judges the load-step undershoot on, and it gives the
+soft start from 0 V and the threshold jitter, which are too long or too noisy
+for a transistor run. Its switching frequency at 10 mA is held against one
+transistor run of the whole converter.
+
+Equations
+---------
+
+The inductor current and the capacitor voltage are the state. The output is
+the capacitor voltage plus the ESR times the difference of inductor and load
+current, and the load is a current source, piecewise linear in time. The
+inductor sees the switch node less the output and its own 0.1 ohm. The switch
+node is modelled as a source behind a resistance in each state of the power
+stage:
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Switch node
+   * - PMOS on
+     - pvdd less Rp times the current
+   * - NMOS on
+     - minus Rn times the current
+   * - both off, current flowing out of sw
+     - the NMOS body diode, minus its knee voltage and its resistance times the current
+   * - both off, current flowing into sw
+     - the PMOS body diode, pvdd plus the same
+   * - both off, no current
+     - the inductor current stays at zero (sleep zone)
+
+A pulse runs through these phases:
+
+1. Charge. The PMOS conducts for the on-time, or until the peak comparator
+   ends it. Its input is the PMOS drop, Rp times the current, against its
+   threshold. The trip is read no earlier than the blanking time after the
+   PMOS turned on (and the comparator's wake-up time after it was woken), and
+   the PMOS turns off the comparator's delay plus the driver's pon-to-pg
+   delay after it.
+2. Dead time. Both switches are off for the PMOS-to-NMOS dead zone, and the
+   NMOS body diode carries the current.
+3. Discharge. The NMOS conducts until the zero comparator sees the switch
+   node, minus Rn times the current, come up through its negative threshold.
+   The trip is read no earlier than the blanking time after the charge ended,
+   and the NMOS turns off the comparator's delay plus the driver's non-to-ng
+   delay after it. About 38 mA still flows then, and the body diode carries it
+   to zero.
+4. Sleep. The inductor current is zero until the error comparator output
+   rises, its delay after the output falls below the reference plus its
+   offset. The next charge starts the driver's pon-to-pg delay later.
+
+When the error comparator output is still high at the NMOS turn-off, the next
+charge starts after the NMOS-to-PMOS dead zone, with the body diode carrying
+the current left over. These back-to-back pulses are the rising state.
+
+Between events the filter is advanced by fourth-order Runge-Kutta at 0.5 ns
+while a switch or diode conducts, and at 10 ns in the sleep zone, where the
+output only integrates the load. A step that a comparator trip or the diode
+current's zero crossing falls inside is cut short at that event. The tests
+hold the integrator to the filter's closed form within 1 nA and 1 nV over an
+on-time, a discharge and a diode interval, and check the sleep step exactly on
+a load ramp.
+
+Efficiency counts the energy drawn from pvdd through the PMOS, the driver's
+energy for each pulse, half the switch-node capacitance times the square of
+the hard PMOS turn-on swing, and the controller's current from avdd. The
+controller current is the sum of the error comparator, both delay units and
+the sleeping peak and zero comparators, plus their extra current while they
+are awake (from the charge request to the end of the pulse).
+
+Left out of the model: the shoot-through of an overlap (a negative dead time
+is taken as zero), the ringing of the switch node after the current reaches
+zero, the change of a comparator's delay with overdrive, the ctrl gates' own
+delay (zout_to_non_ns in ctrl_block, 0.43 ns at typ in the last CI run), the
+bias mirrors, and the vddl logic.
+
+Parameters
+----------
+
+The ``model`` and ``model_params`` command benches (``model/bench.py``) run
+the block decks in ``benches/`` on signoff's netlist at the corner, with the
+zero comparator's core extracted, and two short decks of their own. They print
+every parameter as ``name = number``. The values below are from
+``signoff sim signoff/ticos.toml model --corner typ`` (tt, 3.3 V, 27 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - typ
+     - Source
+   * - on-time ``ton_ns``
+     - 87.9 ns
+     - ton_block
+   * - blanking ``tblank_ns``
+     - 23.8 ns
+     - ton_block
+   * - ``rp_ohm``, ``rn_ohm``
+     - 0.393 ohm, 0.243 ohm
+     - power_block, 50 mA at 3.3 V drive
+   * - switch-node capacitance ``csw_pf``
+     - 5.93 pF
+     - power_block
+   * - dead zones ``dead_pn_ns``, ``dead_np_ns``
+     - 5.43 ns, 5.39 ns
+     - driver_block, at 0.6 V of gate drive
+   * - driver delays ``pon_to_pg_ns``, ``non_to_ng_ns``
+     - 1.68 ns, 1.40 ns
+     - driver_block
+   * - driver energy per pulse ``drive_nj``
+     - 0.386 nJ
+     - driver_block
+   * - body diode ``diode_v``, ``diode_ohm``
+     - 0.543 V, 1.96 ohm
+     - the bench's own deck, both switches off, 20 and 150 mA out of sw
+   * - error comparator ``ec_offset_mv``, ``ec_delay_ns``
+     - 0.075 mV, 176 ns
+     - ec_block, delay at 1 mV overdrive
+   * - peak comparator ``pc_threshold_mv``, ``pc_delay_ns``, ``pc_wake_ns``
+     - 67.1 mV, 9.43 ns, 9.20 ns
+     - pc_block, delay at 20 mV overdrive
+   * - zero comparator ``zc_threshold_mv`` (trimmed), ``zc_code``
+     - 14.65 mV, 13
+     - the bench's own deck: zc_cal's search at the corner, then the threshold at that code
+   * - zero comparator ``zc_delay_ns``, ``zc_wake_ns``
+     - 16.9 ns, 19.8 ns
+     - zc_block, delay on a 0.3 mV/ns ramp
+   * - controller current asleep, and extra while awake
+     - 10.1 uA, 280 uA
+     - ec_block, pc_block, zc_block, ton_block
+
+The bench also prints ``dead_time_ns``, which is whichever dead zone lies
+farther from the 6 ns design value. The ``model_dead_time`` row holds it
+between 4 and 8 ns at typ, on the ``model_params`` bench.
+
+Results
+-------
+
+From ``signoff sim signoff/ticos.toml model --corner typ``. Each figure says
+whether it comes from the model or from the transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - From
+   * - ``model_fsw_khz``, 10 mA
+     - 493.3 kHz
+     - model
+   * - ``converter_fsw_khz``, 10 mA
+     - 499.1 kHz
+     - transistors, zero comparator core extracted
+   * - ``fsw_error_pct`` (row model_agreement, at most 15%)
+     - 1.17%
+     - model against transistors
+   * - ``undershoot_mv``, 1 to 20 mA in 1 us (row undershoot, at most 40 mV)
+     - 1.36 mV
+     - model
+   * - ``model_efficiency_pct``, 10 mA
+     - 90.1%
+     - model (the transistor run gives 87.7%)
+   * - ``model_ripple_mv``, 10 mA
+     - 2.54 mV
+     - model (the transistor run gives 2.53 mV)
+   * - ``model_nmos_off_ma``, current left at the NMOS turn-off
+     - 38.1 mA
+     - model (the transistor run gives 38.8 mA)
+   * - ``model_start_peak_ma``, start from 0 V at 10 mA
+     - 206 mA
+     - model
+   * - ``model_start_settle_us``, to within 2% of 1.2 V for 5 us
+     - 107.5 us
+     - model
+   * - ``zc_jitter_mv_rms_estimate``
+     - 0.076 mV rms
+     - estimate from ``.noise`` of the zero comparator block
+   * - ``ec_jitter_mv_rms_estimate``
+     - 0.012 mV rms
+     - estimate from ``.noise`` of the error comparator block
+
+The undershoot is the mean output over the last whole cycle at 1 mA less the
+lowest output after the step, with the step started at eight points spread
+over that cycle, the worst of them kept. It is small because the error
+comparator fires within its 176 ns delay and back-to-back pulses carry about
+80 mA on average, four times the new load.
+
+The start from 0 V begins with the supplies up, the calibration done and
+``run`` high at time zero, with the 10 mA load on throughout. Near 0 V the
+discharge takes microseconds and the next charge starts from the 40 to 60 mA
+left at the NMOS turn-off, so the peak comparator ends every charge there.
+The peak current is its 171 mA trip plus the current's rise through the
+comparator and driver delays.
+
+Threshold jitter
+----------------
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the jitter is an estimate. A deck of the bench's own holds the
+zero comparator (at the trimmed code) and the error comparator at their trip
+points, found by a coarse and a fine DC sweep. ``.noise`` gives the output
+noise at the node that drives each output buffer, integrated from 10 kHz to
+10 GHz, and the AC gain at 10 kHz to that node refers it to the input. The
+lower bound is below the 43 kHz lowest switching frequency, so slower noise is
+counted as part of the offset, not as jitter. The deck leaves ngspice on its
+default sparse solver.
+
+Transistor run
+--------------
+
+The transistor figure comes from ``benches/converter.inc`` at 10 mA with the
+whole top level, ``cells/ticos.spice``, around signoff's netlist of the leaf
+blocks. Its record is shorter than the steady benches' for the same figure.
+The filter is precharged to 1.216 V with the load on from time zero. By the
+time ``run`` rises near 11.5 us the output has lost 11.5 mV to the load and
+about 4 mV back into pvdd through the power stage while pvdd ramps past it, so
+it sits just above the error comparator's trip (1.2002 V at 11.5 us at typ,
+where the comparator trips near 1.1999 V). The first
+pulse then comes from the sleep zone at 12.0 us, exactly as in the steady
+state, and the three whole cycles after it run from 14.0 to 20.0 us. The
+record stops at 21.5 us, short of the next pulse, and holds five pulses where
+steady10's 1.18 V start takes a dozen back-to-back pulses before its first
+sleep zone. The precharge must leave the output above the trip when ``run``
+rises. An output below it gets a second, back-to-back pulse, because the
+comparator output stays high for its delay, and a 1.215 V start ended a cycle
+short for that reason. The switching frequency is measured by
+``benches/converter_figures.py`` exactly as for the steady benches: charge
+start to charge start over whole cycles after the first sleep zone. The run
+gave 499.09 kHz, close to the 500 kHz that the README gives from the steady10
+bench.
+
+CPU time at typ, from the bench's own accounting of its ngspice runs (it
+prints each as ``NAME_cpu_s``). The whole ``model`` bench took about 10 CPU
+minutes, against 20 to 25 for a steady bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU time
+   * - block decks, diode and trim decks (all that ``model_params`` simulates)
+     - 91 s (109 and 115 s in two ``model_params`` runs)
+   * - noise deck
+     - 13 s
+   * - transistor converter, 21.5 us, 16253 time points
+     - 489 s
+   * - the model itself (steady state, load step, soft start)
+     - 20 s
+
+Planted fault
+-------------
+
+``tests/faults/dead_zone_zero.patch`` ties the driver's interlock inputs to
+pvdd, so neither gate waits for the other and the dead zone is gone. On a
+scratch copy with the patch applied, ``signoff sim signoff/ticos.toml
+model_params --corner typ`` measured ``dead_pn_ns`` = -2.50 ns and
+``dead_np_ns`` = -2.08 ns, so ``dead_time_ns`` = -2.50 ns and the
+``model_dead_time`` row failed. The model then took no dead time and predicted
+478.3 kHz and 92.8% at 10 mA, against 493.3 kHz and 90.1% on the clean
+driver. No body diode conduction is left between the switches, and the
+shoot-through current that the overlap draws is not modelled, so the model's
+efficiency rises where the circuit's would fall.

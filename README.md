@@ -60,7 +60,8 @@ first pulse, rising at 19.05 us), so the rows they feed are open and stand in
 | controller_current at 1 mA | at most 30 uA | 16.3 uA (signoff sim) | | | met |
 | startup, 10 mA from 1.0 V | at most 100 us | not finished in 75 minutes (17.6 us on the schematic core) | stopped at 19.05 us | not finished in 75 minutes (19.1 us on the schematic core) | open |
 | efficiency_20ma_stretch | at least 85% | 87.9% | 85.9% | 88.0% | met |
-| undershoot, model_agreement | | | | | open, no model yet |
+| undershoot, 1 to 20 mA step with a 1 us edge | at most 40 mV | 1.36 mV (model, signoff sim) | | | met |
+| model_agreement, switching frequency at 10 mA | at most 15% | 1.17% (model 493.3 kHz, transistors 499.1 kHz, signoff sim) | | | met |
 | logic_bench, logic_reset, flow rows | | | | | open, not built yet |
 
 The switching frequency at the typical corner is 50 kHz at 1 mA, 500 kHz at
@@ -157,6 +158,33 @@ minutes. All 37 items held there were met on the schematic netlists (SIGNOFF
 PASS), in a run made before the zero comparator's core was extracted; the
 crossings now simulate the extracted core too and have not been run on it. `doc/corners.rst` gives the table, the rows that stay at the locked
 corners and what was not run.
+
+### Model
+
+The event-driven model (`model/`, described in `doc/model.rst`) takes Rp and
+Rn, the dead zones, the on-time and blanking, each comparator's threshold and
+delay, and the body diode from block runs at the corner, and runs the
+specification's filter with the load as a current. `make model` runs its
+command bench at typ, which also simulates the whole converter on transistors
+at 10 mA for the switching frequency. The figures below are from `signoff sim
+signoff/ticos.toml model --corner typ`, which took about 10 CPU minutes, 8 of
+them in the transistor run.
+
+| Figure | typ | From |
+|---|---|---|
+| switching frequency at 10 mA | 493.3 kHz | model |
+| switching frequency at 10 mA | 499.1 kHz | transistors, extracted core |
+| undershoot, 1 to 20 mA in 1 us | 1.36 mV | model |
+| efficiency at 10 mA | 90.1% (87.7% on transistors) | model |
+| start from 0 V at 10 mA: peak inductor current, settling within 2% | 206 mA, 107.5 us | model |
+| zero and error comparator threshold jitter | 0.076 and 0.012 mV rms | estimate from `.noise` |
+
+`model_params` runs the same blocks and the model without the transistor run
+(about 2 CPU minutes), and its `model_dead_time` row holds the dead zone that
+the model takes between 4 and 8 ns. The planted fault
+`tests/faults/dead_zone_zero.patch` removes the driver's interlock. On a
+scratch copy with it applied, `model_params` measured -2.50 ns and the row
+failed.
 
 ## Operation
 
@@ -263,6 +291,7 @@ make mc         # the calibration bench with 30 fixed-seed mismatch samples
 make crossings  # the block benches at the four crossings, outside CI
 make drift-room # the zero comparator trimmed at 27 C and read at -20 C and 100 C, outside CI
 make start-from-zero  # the converter from 0 V at the fast corner, peak inductor current printed, outside CI
+make model      # the event-driven model at typ against one transistor run at 10 mA
 make layout     # draws the zero comparator's matched core into build/layout/zc_core.gds
 ```
 
