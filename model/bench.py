@@ -49,7 +49,7 @@ def threshold_noise(runner, header, netlist, vdd, code):
 
 
 def transistor_fsw(runner, header, netlist):
-    cells = blocks.library_cells(Path(netlist).read_text(errors="replace"))
+    cells = blocks.netlist_cells(netlist)
     text = blocks.converter_deck(header, netlist, cells, CONVERTER_LOAD, CONVERTER_START,
                                  CONVERTER_STOP)
     runner.run("converter", text)

@@ -36,6 +36,13 @@ def library_cells(netlist_text):
     return {name.lower() for name in SUBCKT.findall(netlist_text)}
 
 
+def netlist_cells(netlist):
+    try:
+        return library_cells(Path(netlist).read_text(errors="replace"))
+    except OSError as error:
+        raise ModelError(f"cannot read the netlist: {error}") from error
+
+
 def flatten(path, cells, root=ROOT, seen=()):
     """A SPICE file with its includes inlined, except files that only define cells of the netlist."""
     path = Path(path).resolve()
@@ -289,7 +296,7 @@ def jitter(figures):
 
 def block_figures(runner, header, netlist, vdd):
     """Every block figure the model takes, by name as the benches print them."""
-    cells = library_cells(Path(netlist).read_text(errors="replace"))
+    cells = netlist_cells(netlist)
     figures = {"vin_v": vdd}
     for name, names in BLOCKS.items():
         text = bench_deck(ROOT / "benches" / f"{name}.sp", header, netlist, cells)

@@ -132,3 +132,38 @@ def test_deck_that_ngspice_rejects_fails(tmp_path):
     runner = blocks.Runner(tmp_path)
     with pytest.raises(model.ModelError, match="bad"):
         runner.run("bad", (CASES / "model_bad_deck.sp").read_text())
+
+
+# transistor deck and the bench's entry
+
+def test_converter_deck_sets_load_start_and_record():
+    text = blocks.converter_deck("h.spice", "n.spice", LEAVES, 10e-3, 1.216, 21.5e-6)
+    lines = text.splitlines()
+    assert lines[1:3] == [".include h.spice", ".include n.spice"]
+    assert lines[3] == ".param iload=0.01 iload_cal=0.01 vstart=1.216 tstop=2.15e-05 tstop_low=2.15e-05"
+    assert "write converter.raw" in text
+    assert text.rstrip().endswith(".end")
+
+
+def test_bench_without_its_environment_fails(monkeypatch, capsys):
+    import bench
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main([]) == 1
+    assert bench.main(["everything"]) == 2
+    monkeypatch.setenv("SIGNOFF_DIR", ".")
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3 V")
+    assert bench.main(["params"]) == 1
+    assert "environment" in capsys.readouterr().err
+
+
+def test_bench_without_a_netlist_fails(monkeypatch, tmp_path, capsys):
+    import bench
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "model_header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    assert bench.main(["params"]) == 1
+    assert "netlist" in capsys.readouterr().err
