@@ -535,9 +535,11 @@ def load_step(p, low=1e-3, high=20e-3, edge=1e-6, phases=8, after=30e-6):
     inside = (time >= start) & (time <= end)
     level = float(np.sum(0.5 * (vout[inside][1:] + vout[inside][:-1]) * np.diff(time[inside]))) / (end - start)
 
+    # The cycle repeats, so the phases are spread over one period from where
+    # the run stopped, never before it.
     drops = []
     for index in range(phases):
-        when = end + (end - start) * index / phases
+        when = converter.time + (end - start) * index / phases
         trial = copy.deepcopy(converter)
         trial.load = Load([(0.0, low), (when, low), (when + edge, high)])
         trial.advance(when + after)
