@@ -188,13 +188,15 @@ whether it comes from the model or from the transistors.
 The undershoot is the mean output over the last whole cycle at 1 mA less the
 lowest output after the step, with the step started at eight points spread
 over that cycle, the worst of them kept. It is small because the error
-comparator fires within its 176 ns delay and back-to-back pulses carry about
-80 mA on average, four times the new load.
+comparator fires within its 176 ns delay, and back-to-back pulses then follow
+every 208 ns and carry about 90 mA on average (the model from 1.18 V at
+20 mA), four and a half times the new load.
 
 The start from 0 V begins with the supplies up, the calibration done and
 ``run`` high at time zero, with the 10 mA load on throughout. Near 0 V the
 discharge takes microseconds and the next charge starts from the 40 to 60 mA
-left at the NMOS turn-off, so the peak comparator ends every charge there.
+left at the NMOS turn-off, so the peak comparator ends every charge there
+(after about 47 ns near 0 V, and about 76 ns near 1.2 V).
 The peak current is its 171 mA trip plus the current's rise through the
 comparator and driver delays.
 
@@ -245,13 +247,13 @@ minutes, against 20 to 25 for a steady bench.
    * - Run
      - CPU time
    * - block decks, diode and trim decks (all that ``model_params`` simulates)
-     - 91 s (109 and 115 s in two ``model_params`` runs)
+     - 118 s (87 to 115 s in other runs of the same decks)
    * - noise deck
-     - 13 s
+     - 11 s
    * - transistor converter, 21.5 us, 16253 time points
-     - 489 s
+     - 473 s (489 s in the run before)
    * - the model itself (steady state, load step, soft start)
-     - 20 s
+     - 27 s
 
 Planted fault
 -------------
