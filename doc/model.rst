@@ -263,7 +263,11 @@ pvdd, so neither gate waits for the other and the dead zone is gone. On a
 scratch copy with the patch applied, ``signoff sim signoff/ticos.toml
 model_params --corner typ`` measured ``dead_pn_ns`` = -2.50 ns and
 ``dead_np_ns`` = -2.08 ns, so ``dead_time_ns`` = -2.50 ns and the
-``model_dead_time`` row failed. The model then took no dead time and predicted
+``model_dead_time`` row failed. ``signoff run signoff/ticos.toml --only
+faults`` planted the patch in its own copy and failed the row with the same
+figure. Its clean baseline reruns every row of the configuration, so it was
+stopped before it finished, and the row's pass on the clean tree comes from
+``signoff sim signoff/ticos.toml model_params --corner typ`` (5.39 ns). The model then took no dead time and predicted
 478.3 kHz and 92.8% at 10 mA, against 493.3 kHz and 90.1% on the clean
 driver. No body diode conduction is left between the switches, and the
 shoot-through current that the overlap draws is not modelled, so the model's
