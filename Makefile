@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVERTER_BENCHES := steady1 steady10 steady20 steady30 rising
 JOBS ?= 4
 
-.PHONY: all typ corners mc logic cal crossings drift-room start-from-zero layout layout-png flow flow-png pytest test clean
+.PHONY: all typ corners mc model logic cal crossings drift-room start-from-zero layout layout-png flow flow-png pytest test clean
 
 all: cosim
 
@@ -24,6 +24,10 @@ corners: cosim layout
 
 mc: cosim layout
 	$(SIGNOFF) sim signoff/ticos.toml cal --samples 30
+
+# The event-driven model from block runs at typ, against one transistor run at 10 mA
+model: cosim layout
+	$(SIGNOFF) sim signoff/ticos.toml model --corner typ
 
 # The calibration logic's cocotb testbench and reset test in Icarus Verilog
 logic:
