@@ -212,7 +212,11 @@ at the slow corner from 308 s to 153 s and ctrl_block from 120 s to 92 s with
 the same figures (``signoff sim``, machine shared with other runs); the
 converter deck does not, because ngspice stopped a KLU run of steady10 with "out of
 memory" before its first step. CI's own budget is in ``.ci/budget``, and
-``.ci/run`` prints it with what each bench spent.
+``.ci/run`` prints it with what each bench spent. A whole ``.ci/run`` of this
+tree in a clean clone, held to two cores with ``taskset`` on a machine shared
+with other runs and before the model and flow benches were added, took 115.6
+CPU minutes and 62 minutes of wall time, and ended in SIGNOFF OPEN for ticos
+and SIGNOFF PASS for zc, with both planted faults of ticos caught.
 
 Tighter tolerances at 2.5 V only
 --------------------------------
