@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVERTER_BENCHES := steady1 steady10 steady20 steady30 rising
 JOBS ?= 4
 
-.PHONY: all typ corners mc model logic cal crossings drift-room start-from-zero layout layout-png flow flow-png pytest test clean
+.PHONY: all typ corners mc model logic cal crossings drift-room start-from-zero layout layout-png flow flow-png datasheet pytest test clean
 
 all: cosim
 
@@ -79,6 +79,23 @@ $(FLOW_GDS):
 # The picture in doc/ is committed, so this is run by hand after a change.
 flow-png: $(FLOW_GDS) flow/render.py
 	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) flow/render.py $(FLOW_GDS) doc/zc_cal_routed.png
+
+# The datasheet from finished runs, with a label naming each run. It needs
+# matplotlib, which CI does not install.
+SIGNOFF_RUN ?= build/signoff/ticos
+CONVERTER_RUN ?= build/signoff/converter
+MODEL_RUN ?= $(SIGNOFF_RUN)/spec/model/typ
+RISING_RUN ?= $(CONVERTER_RUN)
+SIGNOFF_RUN_LABEL ?= signoff run signoff/ticos.toml
+CONVERTER_RUN_LABEL ?= make corners (crossings/converter.toml)
+MODEL_RUN_LABEL ?= the model bench of the signoff run
+RISING_RUN_LABEL ?= the rising bench of the converter run
+
+datasheet:
+	$(PYTHON) datasheet/build.py --signoff $(SIGNOFF_RUN) --converter $(CONVERTER_RUN) \
+	  --model $(MODEL_RUN) --rising $(RISING_RUN) \
+	  --signoff-label "$(SIGNOFF_RUN_LABEL)" --converter-label "$(CONVERTER_RUN_LABEL)" \
+	  --model-label "$(MODEL_RUN_LABEL)" --rising-label "$(RISING_RUN_LABEL)"
 
 pytest:
 	$(PYTHON) -m pytest -q tests

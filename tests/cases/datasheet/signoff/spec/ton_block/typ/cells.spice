@@ -1,0 +1,3 @@
+* The cells of bench ton_block
+.subckt ton vref out avdd vss
+.ends ton

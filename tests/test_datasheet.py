@@ -1,0 +1,176 @@
+"""Known-answer tests of what the datasheet script reads from the runs."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "datasheet"))
+
+import build  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "datasheet"
+CONVERTER = CASES / "converter" / "spec"
+SIGNOFF = CASES / "signoff" / "spec"
+
+ROWS = [
+    {"name": "vout_mean_10ma", "figure": "steady10.vout_mean_v", "min": 1.176, "max": 1.224,
+     "about": "output mean at 10 mA"},
+    {"name": "ripple_1ma", "figure": "steady1.ripple_mv", "max": 20,
+     "about": "output ripple peak-to-peak at 1 mA"},
+    {"name": "function_typ", "figure": "steady20.regulation_error_pct", "max": 2.0,
+     "about": "largest output deviation from 1.2 V at 20 mA, from reset"},
+    {"name": "function", "figure": "steady20.regulation_error_pct", "max": 2.0,
+     "about": "largest output deviation from 1.2 V at 20 mA, from reset"},
+    {"name": "zc_drift_hot", "figure": "zc_drift.zc_drift_hot_mv", "min": 11, "max": 19,
+     "about": "threshold at 100 C after a trim at -20 C, process and supply of the corner"},
+]
+
+
+# table.md
+
+def test_table_known():
+    rows = build.read_table((CASES / "table_known.md").read_text())
+    assert len(rows) == 4
+    assert rows[0]["Status"] == "not measured" and rows[0]["Worst"] == ""
+    assert rows[3]["Worst"] == "21.55" and rows[3]["Where"] == "typ sample 15"
+    assert rows[3]["Status"] == "missed on the schematic"
+
+
+def test_table_garbled():
+    with pytest.raises(build.DatasheetError, match="cells"):
+        build.read_table((CASES / "table_garbled.md").read_text())
+
+
+def test_table_header_changed():
+    text = (CASES / "table_known.md").read_text().replace("| Worst |", "| Value |")
+    with pytest.raises(build.DatasheetError, match="header"):
+        build.read_table(text)
+
+
+def test_table_missing():
+    with pytest.raises(build.DatasheetError, match="cannot read"):
+        build.read_text(CASES / "no_such_table.md")
+
+
+def test_names_follow_the_configuration_order():
+    named = build.name_table(build.read_table((CASES / "table_known.md").read_text()), ROWS)
+    assert named["function_typ"]["Where"] == "typ"
+    assert named["function"]["Where"] == "fast"
+    assert named["zc_drift_hot"]["figure"] == "zc_drift.zc_drift_hot_mv"
+    assert "ripple_1ma" not in named
+
+
+def test_table_row_not_in_configuration():
+    with pytest.raises(build.DatasheetError, match="not in the configuration"):
+        build.name_table(build.read_table((CASES / "table_known.md").read_text()), ROWS[:3])
+
+
+def test_limit_words():
+    assert build.limit_text(ROWS[0]) == "at least 1.176, at most 1.224"
+    assert build.limit_text({"min": 0}) == "at least 0"
+
+
+# Figures and logs
+
+def test_post_log_known():
+    figures = build.read_figures((CONVERTER / "steady10" / "typ_vdd_3.3" / "post.log").read_text(), "post")
+    assert figures == {"vout_mean_v": 1.20068, "ripple_mv": 2.52645, "efficiency_pct": 87.7344}
+
+
+def test_post_log_garbled():
+    with pytest.raises(build.DatasheetError, match="ripple_mv"):
+        build.read_figures((CASES / "post_garbled.log").read_text(), "post")
+
+
+def test_post_log_stray_line():
+    with pytest.raises(build.DatasheetError, match="unread line"):
+        build.read_figures("ripple_mv = 2.5\nconverter_figures: no sleep zone\n", "post")
+
+
+def test_calibration_known():
+    text = (SIGNOFF / "cal" / "typ_sample_1" / "run.log").read_text()
+    assert build.read_calibration(text, "cal") == (16.01377, 14.56756)
+
+
+def test_calibration_missing_threshold():
+    with pytest.raises(build.DatasheetError, match="zc_threshold_mv"):
+        build.read_calibration((CASES / "cal_no_threshold.log").read_text(), "cal")
+
+
+def test_calibration_samples_skip_nominal_runs():
+    samples = build.calibration_samples(SIGNOFF)
+    assert samples["typ"] == [(16.01377, 14.56756), (18.0, 15.2)]
+    assert samples["slow"] == [(13.0, 14.9)]
+    assert samples["fast"] == [(21.0, 15.5)]
+
+
+def test_calibration_samples_missing_folder():
+    with pytest.raises(build.DatasheetError, match="no typ samples"):
+        build.calibration_samples(CASES / "no_such_run" / "spec")
+
+
+# Converter run
+
+def test_efficiency_curve_known():
+    curves, missing = build.efficiency_curve(CONVERTER)
+    assert curves["typ"] == [(1, 85.6), (10, 87.7344), (20, 87.869)]
+    assert curves["slow"] == [] and curves["fast"] == []
+    assert "30 mA at typ (no figures yet)" in missing
+    assert "10 mA at slow (stopped with timestep too small at 11.59 us)" in missing
+    assert "1 mA at fast (not started)" in missing
+
+
+def test_efficiency_without_its_figure():
+    with pytest.raises(build.DatasheetError, match="efficiency_pct"):
+        build.efficiency_curve(CASES / "converter_no_efficiency" / "spec")
+
+
+def test_converter_row_lists_every_corner():
+    row = {"name": "vout_mean_10ma", "figure": "steady10.vout_mean_v", "unit": "V"}
+    values, gaps, status = build.converter_row(row, CONVERTER, {})
+    assert values == ["1.201 V (typ 3.3 V)"]
+    assert gaps == ["slow 3.3 V: stopped with timestep too small at 11.59 us", "fast: not in the run"]
+    assert status.startswith("not judged")
+
+
+def test_converter_row_bench_not_run():
+    row = {"name": "startup", "figure": "rising.settle_us", "unit": "us"}
+    assert build.converter_row(row, CONVERTER, {}) == ([], ["rising not in the run"],
+                                                       "not judged, the run has no table.md yet")
+
+
+# Views
+
+def test_view_extracted_core():
+    assert build.view_of("steady1.ripple_mv", CONVERTER) == "schematic, zero comparator core extracted"
+
+
+def test_view_schematic():
+    assert build.view_of("ton_block.ton_ns", SIGNOFF) == "schematic"
+
+
+def test_view_command_benches():
+    assert build.view_of("model.undershoot_mv", SIGNOFF) == "model"
+    assert build.view_of("flow.slack_slow_ns", SIGNOFF).startswith("routed layout")
+
+
+def test_view_without_cells():
+    with pytest.raises(build.DatasheetError, match="cells.spice"):
+        build.view_of("steady30.ripple_mv", CONVERTER)
+
+
+# README
+
+def test_ports_from_readme():
+    rows, rules = build.read_ports((ROOT / "README.md").read_text())
+    names = [row[0] for row in rows]
+    assert names[0] == "pvdd" and "rst_n" in names and "trim[4:0]" in names
+    assert any("must never be tied to vout" in rule for rule in rules)
+
+
+def test_ports_without_the_supply_rule():
+    readme = "## Ports\n\n| Port | Kind | Level | Description |\n|---|---|---|---|\n| vout | input | 1.2 V | sense |\n\n## Blocks\n"
+    with pytest.raises(build.DatasheetError, match="supply rule"):
+        build.read_ports(readme)

@@ -317,13 +317,14 @@ make layout     # draws the zero comparator's matched core into build/layout/zc_
 make cal        # make logic and make flow
 make flow       # zc_cal through the stock OpenROAD flow into build/flow, slack and route violations printed
 make flow-png   # the routed block's picture, doc/zc_cal_routed.png
+make datasheet  # doc/datasheet.rst and its plots from finished runs, outside CI (needs matplotlib)
 ```
 
 ngspice 45 with d_cosim, Verilator, Icarus Verilog 13, Python 3 with NumPy,
 pytest and cocotb 2.1, and the IHP SG13G2 PDK under `$PDK_ROOT` are needed, and KLayout's Python module for the
 layout (`$PYTHON_EXE` if it is set, otherwise `python3`). The flow needs
 OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, Yosys (with its
-built-in `read_slang`) and KLayout. `.ci/run` is the CI entry. It prints
+built-in `read_slang`) and KLayout. `make datasheet` also needs matplotlib, which CI does not install. `.ci/run` is the CI entry. It prints
 the open items, the CPU time of every bench run and the wall time of the whole
 run.
 
