@@ -259,10 +259,18 @@ def converter_row(row, converter_spec, table):
     bench, name = row["figure"].split(".")
     wanted = row.get("corners", CORNERS)
     vdd = row.get("at", {}).get("vdd")
+    folders = run_folders(converter_spec, bench)
+    plain = {folder.name for folder in folders}
     values, gaps, seen = [], [], set()
-    for folder in run_folders(converter_spec, bench):
+    for folder in folders:
         corner, _, at = folder.name.partition("_vdd_")
         if corner not in wanted or (vdd is not None and at != f"{vdd:g}"):
+            continue
+
+        # A row without a supply of its own is read at the corner's own
+        # supply when that run exists, and from a run at another supply only
+        # when it does not (a run made with --at).
+        if vdd is None and at and corner in plain:
             continue
         seen.add(corner)
         figures, reason = post_figures(folder)
@@ -387,7 +395,8 @@ def plot_step(time, output, path):
 
 def plot_histograms(samples, path):
     import matplotlib.pyplot as plt
-    fig, axes = figure("Zero comparator threshold, 30 samples at each corner")
+    counts = ", ".join(f"{len(samples[corner])} at {corner}" for corner in CORNERS)
+    fig, axes = figure(f"Zero comparator threshold, mismatch samples: {counts}")
     axes.remove()
     untrimmed, trimmed = fig.subplots(1, 2, sharey=True)
     for axes, index, title in ((untrimmed, 0, "untrimmed (mid-code)"), (trimmed, 1, "trimmed")):

@@ -174,3 +174,17 @@ def test_ports_without_the_supply_rule():
     readme = "## Ports\n\n| Port | Kind | Level | Description |\n|---|---|---|---|\n| vout | input | 1.2 V | sense |\n\n## Blocks\n"
     with pytest.raises(build.DatasheetError, match="supply rule"):
         build.read_ports(readme)
+
+
+def test_converter_row_prefers_the_corner_supply():
+    row = {"name": "function_typ", "figure": "steady20.regulation_error_pct", "unit": "%",
+           "corners": ["typ"]}
+    values, gaps, _ = build.converter_row(row, CONVERTER, {})
+    assert values == ["0.1568 % (typ)"] and gaps == []
+
+
+def test_converter_row_at_its_own_supply():
+    row = {"name": "efficiency_20ma_typ", "figure": "steady20.efficiency_pct", "unit": "%",
+           "corners": ["typ"], "at": {"vdd": 3.3}}
+    values, gaps, _ = build.converter_row(row, CONVERTER, {})
+    assert values == ["87.87 % (typ 3.3 V)"] and gaps == []
