@@ -396,8 +396,9 @@ def plot_step(time, output, path):
 def plot_histograms(samples, path):
     import matplotlib.pyplot as plt
     counts = ", ".join(f"{len(samples[corner])} at {corner}" for corner in CORNERS)
-    fig, axes = figure(f"Zero comparator threshold, mismatch samples: {counts}")
+    fig, axes = figure("")
     axes.remove()
+    fig.suptitle(f"Zero comparator threshold, mismatch samples: {counts}", fontsize=10, y=0.95)
     untrimmed, trimmed = fig.subplots(1, 2, sharey=True)
     for axes, index, title in ((untrimmed, 0, "untrimmed (mid-code)"), (trimmed, 1, "trimmed")):
         values = [[sample[index] for sample in samples[corner]] for corner in CORNERS]
@@ -407,7 +408,7 @@ def plot_histograms(samples, path):
         axes.grid(True, alpha=0.3)
     untrimmed.set_ylabel("samples")
     trimmed.legend()
-    fig.tight_layout(rect=(0, 0, 1, 0.96))
+    fig.tight_layout(rect=(0, 0, 1, 0.92))
     fig.savefig(path, metadata={"Software": "datasheet/build.py", "Comment": STAMP})
     plt.close(fig)
 
