@@ -454,6 +454,9 @@ def build(args):
     signoff_spec = Path(args.signoff) / "spec"
     converter_spec = Path(args.converter) / "spec"
     rising_spec = Path(args.rising) / "spec"
+    for folder in (converter_spec, rising_spec):
+        if not folder.is_dir():
+            raise DatasheetError(f"{folder}: no such run folder")
     out_rst = Path(args.rst)
     plots = out_rst.parent / "datasheet"
     plots.mkdir(parents=True, exist_ok=True)
