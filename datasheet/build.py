@@ -358,10 +358,18 @@ def plot_efficiency(curves, path):
     save(fig, path)
 
 
-def plot_cycle(data, path):
-    t0, t1, cycles = converter_figures.cycle_window(data)
+def first_cycle(data):
+    """The first whole cycle after the first sleep zone, its ripple in mV and frequency in kHz."""
+    try:
+        t0, t1, cycles = converter_figures.cycle_window(data)
+    except converter_figures.MeasureError as error:
+        raise DatasheetError(f"converter record: {error}") from error
     period = (t1 - t0) / cycles
     part = converter_figures.clip(data, t0, t0 + period)
+    return part, t0, 1e3 * float(part["vout"].max() - part["vout"].min()), 1e-3 / period
+
+
+def plot_cycle(part, t0, path):
     fig, axes = figure("Output over one sleep-zone cycle, 10 mA, typ")
     axes.plot(1e6 * (part["time"] - t0), 1e3 * (part["vout"] - 1.2), color="C0")
     axes.set_xlabel("time from the charge start (us)")
@@ -370,7 +378,6 @@ def plot_cycle(data, path):
     current.plot(1e6 * (part["time"] - t0), 1e3 * part["il"], color="C1", lw=0.8)
     current.set_ylabel("inductor current (mA)", color="C1")
     save(fig, path)
-    return 1e3 * float(part["vout"].max() - part["vout"].min()), 1e-3 / period
 
 
 def plot_start(time, current, output, title, path):
@@ -590,9 +597,10 @@ def build(args):
     if cycle_folder:
         try:
             data = converter_figures.read_raw(str(cycle_folder / "converter.raw"))
-            ripple, frequency = plot_cycle(data, plots / "ripple_10ma.png")
         except converter_figures.MeasureError as error:
             raise DatasheetError(f"{cycle_folder}/converter.raw: {error}") from error
+        part, start, ripple, frequency = first_cycle(data)
+        plot_cycle(part, start, plots / "ripple_10ma.png")
         text += image("datasheet/ripple_10ma.png",
                       f"Output and inductor current over one sleep-zone cycle at 10 mA, typ, 3.3 V, "
                       f"converter run (``{cycle_folder.relative_to(converter_spec)}``), transistors with "

@@ -3,6 +3,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -188,3 +189,47 @@ def test_converter_row_at_its_own_supply():
            "corners": ["typ"], "at": {"vdd": 3.3}}
     values, gaps, _ = build.converter_row(row, CONVERTER, {})
     assert values == ["87.87 % (typ 3.3 V)"] and gaps == []
+
+
+# One sleep-zone cycle
+
+def converter_record(period=2e-6, cycles=6):
+    """run rises at 1 us, eout falls at 2 us, charges start every period from 2.5 us.
+
+    vout is 1.2 V plus a sawtooth of 10 mV peak to peak that restarts at every charge.
+    """
+    time = np.arange(0, 2.5e-6 + (cycles + 0.5) * period, 1e-9)
+    phase = np.clip((time - 2.5e-6) % period / period, 0, 1)
+    starts = 2.5e-6 + period * np.arange(cycles + 1)
+    startp = np.zeros_like(time)
+    for start in starts:
+        startp[(time >= start) & (time < start + 50e-9)] = 3.3
+    return {
+        "time": time,
+        "vavdd": np.full_like(time, 3.3),
+        "run": np.where(time >= 1e-6, 3.3, 0.0),
+        "eout": np.where(time < 2e-6, 3.3, 0.0),
+        "startp": startp,
+        "vout": 1.2 + 0.01 * (1 - phase),
+        "il": np.zeros_like(time),
+    }
+
+
+def test_first_cycle_known():
+    part, start, ripple, frequency = build.first_cycle(converter_record())
+    assert start == pytest.approx(2.5e-6, abs=1e-9)
+    assert ripple == pytest.approx(10.0, abs=0.05)
+    assert frequency == pytest.approx(500.0, rel=1e-3)
+    assert part["time"][-1] - part["time"][0] == pytest.approx(2e-6, rel=1e-6)
+
+
+def test_first_cycle_other_period():
+    _, _, _, frequency = build.first_cycle(converter_record(period=1e-6))
+    assert frequency == pytest.approx(1000.0, rel=1e-3)
+
+
+def test_first_cycle_without_sleep_zone():
+    data = converter_record()
+    data["eout"] = np.full_like(data["time"], 3.3)
+    with pytest.raises(build.DatasheetError, match="no sleep zone"):
+        build.first_cycle(data)
