@@ -23,7 +23,6 @@ LOADS_MA = (1, 10, 20, 30)
 PLOTS = ("efficiency.png", "ripple_10ma.png", "start_model.png", "start_rising.png", "load_step.png",
          "thresholds.png")
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 EXTRACTED_CORE = "* zc_core, extracted by Magic"
 
