@@ -38,8 +38,10 @@ the case stands in ``signoff/pending``.
        ends. The ``rising`` bench (10 mA from 1.0 V) runs the rising state.
        ``make start-from-zero`` (``crossings/start_from_zero.toml``, fast
        corner, extracted core, peak inductor current printed, at most 300 mA
-       as a row of the project's own) was started and had not finished when
-       the work stopped. The soft start on the model is not built.
+       as a row of the project's own) was started and had not finished after
+       about four hours, so ``start_from_zero`` stays in ``signoff/pending``.
+       The soft start from 0 V on the model (``model`` bench, typ) peaks at
+       206 mA and settles within 2% at 107.5 us.
    * - R3
      - A failed calibration still asserts ``run`` with a rail code, which
        reverses current or wastes efficiency.
@@ -97,8 +99,8 @@ the case stands in ``signoff/pending``.
        Read at 100 C: 12.45 to 17.35 mV typ, 13.25 to 18.25 slow, 11.96 to
        17.35 fast. All 180 reads stay within 11 to 19 mV, and signoff ends in
        SIGNOFF PASS. The same bench without ``room`` trims at one end and
-       reads at the other (S3). The datasheet that states the drift is not
-       written yet (``datasheet``).
+       reads at the other (S3). ``doc/datasheet.rst`` states the drift and
+       the rule for a new reset release in its section on temperature.
    * - R8
      - CI time does not close, partly because the switch node rings through
        the sleep zone.
@@ -120,8 +122,9 @@ the case stands in ``signoff/pending``.
      - low
      - Table recomputed.
      - ``fsw_khz`` printed by ``steady10``: 500 kHz at typical, so a pulse
-       carries 20 nC against the table's 23 nC. The model's agreement row
-       waits for the model.
+       carries 20 nC against the table's 23 nC. Row ``model_agreement``
+       (``model`` bench, typ): the model gives 493.3 kHz at 10 mA against
+       499.1 kHz on transistors, 1.17% apart.
    * - S1
      - If vddl is taken from vout, the converter can never start from 0 V.
      - high
@@ -135,9 +138,10 @@ the case stands in ``signoff/pending``.
      - high
      - With ``cal_fault`` high, ``ctrl`` turns the NMOS off at the blanking
        tap and ends the discharge phase at the 90 ns tap.
-     - ``ctrl_sequence`` checks the fault-mode sequence. Not run yet: the
-       converter from 0 V with ``zout`` stuck low. Listed as
-       ``fault_mode_start``.
+     - ``ctrl_sequence`` checks the fault-mode sequence on the control
+       block alone. Not run: the whole converter from 0 V with ``zout``
+       stuck low, which costs about as much as the start from 0 V (R2).
+       Listed as ``fault_mode_start``.
    * - S3
      - The trim scales with absolute temperature while a Vth mismatch does
        not, so a part trimmed at one end of the range leaves the 4 mV window
@@ -154,5 +158,10 @@ the case stands in ``signoff/pending``.
        the core into its own cell moved every mismatch draw. In the last CI run, on the
        extracted core at typ (30 samples), trimmed at -20 C it reads 10.75 to
        21.55 mV at 100 C, so ``zc_drift_hot`` stays open; ``zc_drift_cold``
-       is met. No design change has been tried yet. A trim at 27 C holds
-       inside the window at both ends (R7).
+       is met. A trial copy with trim units of the pair's length cut the
+       step's growth from 2.5 to 1.45 times over the range, but the mid-code
+       threshold itself moves from 16.0 to 19.2 mV, so shorter units alone
+       would leave under 1 mV of margin at 100 C (``doc/failures.rst``). A
+       threshold that does not drift, or a retrim in the sleep zones, is
+       needed, and neither is started. A trim at 27 C holds inside the window
+       at both ends (R7).
