@@ -433,6 +433,29 @@ def calibration_samples(spec):
 
 # Document
 
+def room_paragraph(room_spec):
+    """The trim at 27 C read at both ends, and the rule for a new reset release."""
+    room = name_table(read_table(read_text(room_spec / "table.md")),
+                      spec_rows(ROOT / "crossings" / "zc_drift_room.toml"))
+    for name in ("zc_room_cold", "zc_room_hot"):
+        if name not in room or not room[name]["Worst"]:
+            raise DatasheetError(f"{room_spec}/table.md: no figure for {name}")
+    cold, hot = room["zc_room_cold"], room["zc_room_hot"]
+    samples = len([folder for folder in run_folders(room_spec, "zc_drift_room") if "_sample_" in folder.name])
+    text = (f"Trimmed at 27 C, the same parts read {cold['Least']} to {cold['Greatest']} mV at -20 C "
+            f"({cold['Status']}) and {hot['Least']} to {hot['Greatest']} mV at 100 C ({hot['Status']}), "
+            f"in the drift-room run ({samples} mismatch samples at typ, slow and fast, zero comparator "
+            f"core extracted). ")
+    if all(entry["Status"].startswith("met") for entry in (cold, hot)):
+        text += ("Reset should therefore be released near room temperature. A part released near one "
+                 "end of the range holds its threshold only near that end, and needs a new reset "
+                 "release once the die has moved to the other.")
+    else:
+        text += ("A release at room temperature does not hold the window at both ends either, so the "
+                 "threshold holds only near the temperature of the last reset release.")
+    return [text, ""]
+
+
 def list_table(header, rows, widths=None):
     lines = [".. list-table::", "   :header-rows: 1"]
     if widths:
@@ -460,7 +483,8 @@ def build(args):
     signoff_spec = Path(args.signoff) / "spec"
     converter_spec = Path(args.converter) / "spec"
     rising_spec = Path(args.rising) / "spec"
-    for folder in (converter_spec, rising_spec):
+    room_spec = Path(args.drift_room) / "spec"
+    for folder in (converter_spec, rising_spec, room_spec):
         if not folder.is_dir():
             raise DatasheetError(f"{folder}: no such run folder")
     out_rst = Path(args.rst)
@@ -499,6 +523,7 @@ def build(args):
         ["converter", f"``{args.converter}``", args.converter_label],
         ["model bench", f"``{args.model}``", args.model_label],
         ["rising", f"``{args.rising}``", args.rising_label],
+        ["drift-room", f"``{args.drift_room}``", args.drift_room_label],
     ], widths=[15, 35, 50])
 
     text += section("Ports")
@@ -577,6 +602,7 @@ def build(args):
     else:
         text[-1] += " The sign-off run holds no figure for the drift rows."
     text += [""]
+    text += room_paragraph(room_spec)
 
     text += section("Plots")
 
@@ -676,9 +702,11 @@ def main(argv):
     parser.add_argument("--converter-label", required=True)
     parser.add_argument("--model-label", required=True)
     parser.add_argument("--rising-label", required=True)
+    parser.add_argument("--drift-room", required=True)
+    parser.add_argument("--drift-room-label", required=True)
     parser.add_argument("--rst", default=str(ROOT / "doc" / "datasheet.rst"))
     args = parser.parse_args(argv)
-    for name in ("signoff_label", "converter_label", "model_label", "rising_label"):
+    for name in ("signoff_label", "converter_label", "model_label", "rising_label", "drift_room_label"):
         if not getattr(args, name).strip():
             parser.error(f"--{name.replace('_', '-')} is empty")
     try:

@@ -233,3 +233,32 @@ def test_first_cycle_without_sleep_zone():
     data["eout"] = np.full_like(data["time"], 3.3)
     with pytest.raises(build.DatasheetError, match="no sleep zone"):
         build.first_cycle(data)
+
+
+# Trim at 27 C
+
+ROOM = CASES / "drift_room"
+
+
+def test_room_paragraph_known():
+    text = build.room_paragraph(ROOM / "met" / "spec")[0]
+    assert "13.35 to 16.45 mV at -20 C" in text
+    assert "11.96 to 18.25 mV at 100 C" in text
+    assert "3 mismatch samples" in text
+    assert "released near room temperature" in text
+
+
+def test_room_paragraph_hot_missed():
+    text = build.room_paragraph(ROOM / "hot_missed" / "spec")[0]
+    assert "12.0 to 19.5 mV at 100 C (missed" in text
+    assert "released near room temperature" not in text
+
+
+def test_room_paragraph_without_figure():
+    with pytest.raises(build.DatasheetError, match="no figure for zc_room_hot"):
+        build.room_paragraph(ROOM / "no_hot_figure" / "spec")
+
+
+def test_room_paragraph_missing_table():
+    with pytest.raises(build.DatasheetError, match="cannot read"):
+        build.room_paragraph(ROOM / "no_such_run" / "spec")

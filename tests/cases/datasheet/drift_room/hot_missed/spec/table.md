@@ -1,0 +1,4 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| threshold at -20 C after a trim at 27 C, process and supply of the corner | at least 11, at most 19 | 16.45 | mV | fast sample 3 | 13.35 | 16.45 | met on the schematic |
+| threshold at 100 C after a trim at 27 C, process and supply of the corner | at least 11, at most 19 | 19.5 | mV | slow sample 2 | 12.0 | 19.5 | missed on the schematic |
