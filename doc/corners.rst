@@ -63,18 +63,21 @@ corner the configuration does not have, so these rows stay in
   them, with the same limits, at all four crossings.
 - ``zc_range_low`` and ``zc_range_high`` are judged at -20 C, where the range
   is short. The crossing configuration holds them at the two ss crossings.
-- ``gate_drive_energy``, ``rp``, ``rn``, ``ec_current`` and the 30-sample
-  ``ec_offset`` state their limits at the typical corner alone, so they have no
-  crossing. Their benches still print the figures, which are listed below for
-  reference.
+- ``gate_drive_energy``, ``rp``, ``rn`` and ``ec_current`` state their
+  limits at the typical corner alone, so they have no crossing. Their benches
+  still print the figures, which are listed below for reference. The
+  30-sample rows ``ec_offset`` and ``pc_threshold_mismatch`` are held at the
+  three locked corners, and no mismatch is run at the crossings.
 
 Results
 -------
 
 Every figure below comes from ``make crossings`` on the schematic netlists with
-their estimated wire loads, one nominal sample (no mismatch) at each crossing.
-The run ended in SIGNOFF PASS, with all 37 items met, so no block was changed
-and nothing from it stands in ``signoff/pending``. The ton rows are run at
+their estimated wire loads and the zero comparator's core from its extracted
+layout, one nominal sample (no mismatch) at each crossing. The run ended in
+SIGNOFF PASS, with all 37 items met, so no block was changed and nothing from
+it stands in ``signoff/pending``. An earlier run on the schematic core also
+met all 37, and only the zero comparator's rows differ between the two. The ton rows are run at
 2.5 V and 3.3 V at each crossing, as at the locked corners, and their cells
 give both ends. A row held only at the cold crossings reads "not held" at the
 hot ones.
@@ -211,38 +214,38 @@ hot ones.
      - met
    * - ``zc_delay``
      - at most 20 ns
-     - 15.4
-     - 15.6
-     - 14.2
-     - 17.3
+     - 15.8
+     - 15.9
+     - 14.9
+     - 17.8
      - met
    * - ``zc_recovery``
      - at most 25 ns
-     - 11.4
-     - 16.6
-     - 13.5
-     - 7.85
+     - 11.7
+     - 21.8
+     - 14.6
+     - 7.91
      - met
    * - ``zc_threshold_mid``
      - 10 to 24 mV
+     - 15.7
+     - 19.1
      - 15.5
-     - 18.9
-     - 15.3
-     - 19.5
+     - 19.9
      - met
    * - ``zc_awake``
      - at most 300 uA
      - 138
-     - 159
-     - 133
-     - 162
+     - 156
+     - 132
+     - 158
      - met
    * - ``zc_asleep``
      - at most 2 uA
-     - 1.01
-     - 1.01
-     - 1.00
-     - 1.01
+     - 0.95
+     - 0.96
+     - 0.97
+     - 0.94
      - met
    * - ``cal_time``
      - at most 15 us
@@ -324,7 +327,7 @@ hot ones.
    * - ``zc_lsb``
      - at most 2 mV
      - 0.90
-     - 1.38
+     - 1.40
      - 0.90
      - 1.40
      - met
@@ -337,16 +340,16 @@ hot ones.
      - met
    * - ``zc_range_low``
      - at most 7 mV
-     - 3.35
+     - 3.55
      - not held
-     - 3.15
+     - 3.35
      - not held
      - met
    * - ``zc_range_high``
      - at least 23 mV
-     - 28.1
+     - 28.4
      - not held
-     - 27.9
+     - 28.0
      - not held
      - met
 
@@ -361,13 +364,14 @@ loads come from an extraction at the cap corner.
 Against the slow and fast corners, five figures get worse at a new crossing,
 none of them past its limit:
 
-- ``zc_recovery`` is 16.6 ns at ``ff_bcs_2v5`` (13.5 ns at the slow corner).
-  The blanking tap at that crossing is 26.9 ns, which leaves about 10 ns.
+- ``zc_recovery`` is 21.8 ns at ``ff_bcs_2v5`` (14.6 ns at the slow corner,
+  16.6 ns there on the schematic core). The blanking tap at that crossing is
+  26.9 ns, which leaves about 5 ns.
 - ``zero_to_gate_off`` is 3.15 ns at ``ff_bcs_2v5`` (2.99 ns).
 - ``dead_time_np`` is 7.50 ns at ``ff_bcs_2v5`` (7.40 ns), 0.5 ns inside its
   limit.
 - ``lshift_up_rise`` is 0.93 ns at ``ss_wcs_3v3`` (0.84 ns).
-- ``zc_range_low`` is 3.35 mV at ``ss_wcs_3v3`` (3.15 mV).
+- ``zc_range_low`` is 3.55 mV at ``ss_wcs_3v3`` (3.35 mV).
 
 The figures of the rows that are held at typical alone, printed by the same
 run:
@@ -416,9 +420,10 @@ The ctrl_block operating point fails to converge at every crossing, as it does
 at the typical corner, and ngspice continues from a transient operating point.
 The scripted sequence still finds no wrong output.
 
-The whole run took 12.4 minutes of CPU time (726 s of ngspice analysis, of which
-ctrl_block takes 219 s and zc_trim 210 s) and 6.2 minutes of wall time on two
-cores.
+The run took 572 s of wall time on two cores that it shared with one other
+simulation. The earlier run on the schematic core took 12.4 minutes of CPU
+time (726 s of ngspice analysis, of which ctrl_block takes 219 s and zc_trim
+210 s).
 
 What was not run
 ----------------
@@ -428,6 +433,8 @@ What was not run
 - The calibration fault benches (cal_open_vcal, cal_no_ibias, cal_avdd_ramp).
 - Mismatch. Every crossing is one nominal sample, so the 30-sample rows
   (``ec_offset``, ``zc_threshold``, ``zc_spread``) are not run here.
-- Extracted layouts. The zero comparator is not drawn yet.
-- A trim made at one temperature and measured at another, which stands as
-  ``zc_drift`` in ``signoff/pending``.
+- Extracted layouts other than the zero comparator's core, which is the only
+  block drawn.
+- A trim made at one temperature and measured at another. The CI run does
+  that at the typical corner (``zc_drift``, with ``zc_drift_hot`` in
+  ``signoff/pending``), and ``make drift-room`` trims at 27 C.

@@ -30,85 +30,94 @@ comparator, supply-independent delay units and blanking added.
 
 ## Results
 
-Figures from the last CI run (`signoff run signoff/ticos.toml` in `.ci/run`
-on a clean clone of the tree before the steady1 record was lengthened and the
-trim fault was redrawn; that run ended in SIGNOFF FAIL for steady1 at typ and
-for the trim fault, both mended since, see `doc/failures.rst`; the mended
-tree has not had a whole CI run). Every
-converter, calibration and block run simulates the zero comparator's matched
-core from its extracted layout (Magic, with wiring capacitance) and the rest
-of the circuit from its schematic with estimated wire loads. steady1 at typ
-comes from `signoff sim signoff/ticos.toml steady1 --corner typ` on the
-125 us record, because the CI run's 110 us record held two whole cycles there
-(`doc/failures.rst`). At the slow corner every 2.5 V converter run stopped in
-ngspice with "timestep too small" (the four steady runs at 11.59 us, in the
-first pulse, rising at 19.05 us), so the rows they feed are open and stand in
-`signoff/pending`.
+Two runs give the figures below, both on the same circuits.
+
+- The CI run is `.ci/run` on a clean clone at 309c083, held to two cores
+  with `taskset` and started with an empty HOME. `signoff run
+  signoff/ticos.toml` ended in SIGNOFF OPEN with 64 of 77 items met, every
+  failure listed in `signoff/pending`, and its three planted faults caught.
+  `signoff run signoff/zc.toml` ended in SIGNOFF PASS. The whole run took
+  38.5 minutes of wall time and 72.5 minutes of simulation time summed over
+  every ngspice run.
+- The converter run is `make corners` (`signoff run crossings/converter.toml
+  -j 6`), made outside CI on the same tree, because its 21 converter runs take
+  about 500 CPU minutes. @@CONVVERDICT@@
+
+Every converter, calibration and block run simulates the zero comparator's
+matched core from its extracted layout (Magic, with wiring capacitance) and
+the rest of the circuit from its schematic with estimated wire loads.
+signoff's tables call these runs schematic, because both configurations are
+of kind models.
+
+### Converter
+
+At the slow corner (ss, 2.5 V, -20 C) every converter run stops in ngspice
+with "timestep too small": the four steady runs at 11.59 us, in the first
+pulse after `run` rises, @@RISINGSLOW@@. The rows they feed stay open in
+`signoff/pending`, and `doc/failures.rst` records the attempts. The slow
+column at 3.3 V comes from the efficiency rows, which are stated at 3.3 V.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| function_typ, deviation from 1.2 V at 20 mA | at most 2% | 0.157% | | | met |
+| function_typ, deviation from 1.2 V at 20 mA | at most 2% | 0.157% | | | met in the converter run |
 | function, the same at every corner | at most 2% | 0.157% | stopped at 11.59 us | 0.160% | open |
 | vout_mean_10ma | 1.176 to 1.224 V | 1.2007 V | stopped at 11.59 us | 1.2007 V | open |
 | vout_mean_30ma | 1.176 to 1.224 V | 1.2003 V | stopped at 11.59 us | 1.2003 V | open |
-| ripple_1ma | at most 20 mV | 2.64 mV (signoff sim) | stopped at 11.59 us | 2.68 mV | open |
+| ripple_1ma | at most 20 mV | 2.64 mV | stopped at 11.59 us | 2.68 mV | open |
 | ripple_30ma | at most 20 mV | 2.34 mV | stopped at 11.59 us | 2.37 mV | open |
-| efficiency_1ma_typ, 3.3 V | at least 80% | 85.6% (signoff sim) | | | met |
-| efficiency_20ma_typ, 3.3 V | at least 80% | 87.9% | | | met |
-| efficiency_1ma, 3.3 V | at least 72% | 85.6% (signoff sim) | 83.8% | 85.7% | met |
-| efficiency_20ma, 3.3 V | at least 72% | 87.9% | 85.9% | 88.0% | met |
-| controller_current at 1 mA | at most 30 uA | 16.3 uA (signoff sim) | | | met |
-| startup, 10 mA from 1.0 V | at most 100 us | not finished in 75 minutes (17.6 us on the schematic core) | stopped at 19.05 us | not finished in 75 minutes (19.1 us on the schematic core) | open |
-| efficiency_20ma_stretch | at least 85% | 87.9% | 85.9% | 88.0% | met |
-| undershoot, 1 to 20 mA step with a 1 us edge | at most 40 mV | 1.36 mV (model, signoff sim) | | | met |
-| model_agreement, switching frequency at 10 mA | at most 15% | 1.17% (model 493.3 kHz, transistors 499.1 kHz, signoff sim) | | | met |
-| logic_bench, failed testbench cases | 0 | 0 (signoff sim, no corner) | | | met |
-| logic_reset, unknown output samples | 0 | 0 (signoff sim, no corner) | | | met |
-| flow_slack_slow, flow_slack_fast, flow_violations | at least 0 ns, 0 | 0.376 ns, 0.099 ns, 0 (signoff sim, no corner) | | | met |
+| efficiency_1ma_typ, 3.3 V | at least 80% | 85.6% | | | met in the converter run |
+| efficiency_20ma_typ, 3.3 V | at least 80% | 87.9% | | | met in the converter run |
+| efficiency_1ma, 3.3 V | at least 72% | 85.6% | @@E1SLOW@@ (3.3 V) | 85.7% | @@E1STATUS@@ |
+| efficiency_20ma, 3.3 V | at least 72% | 87.9% | @@E20SLOW@@ (3.3 V) | 88.0% | @@E20STATUS@@ |
+| controller_current at 1 mA | at most 30 uA | 16.3 uA | | | met in the converter run |
+| startup, 10 mA from 1.0 V | at most 100 us | @@RISETYP@@ | @@RISESLOW@@ | @@RISEFAST@@ | open |
+| efficiency_20ma_stretch | at least 85% | 87.9% | | | met in the converter run |
+| ripple_1ma_stretch, ripple_30ma_stretch | at most 10 mV | 2.64 mV, 2.34 mV | | | met in the converter run |
 
-The switching frequency at the typical corner is 50 kHz at 1 mA, 500 kHz at
-10 mA, 1.0 MHz at 20 mA and 1.5 MHz at 30 mA (steady benches of the same run,
-extracted core). At each NMOS turn-off 31 to 49 mA still flows at typ, fast and
-slow at 3.3 V, which the body diode then carries.
+CI lists every row of this table in `signoff/pending`, because CI does not
+run the converter benches. The switching frequency at the typical corner is
+50 kHz at 1 mA, 499 kHz at 10 mA, 998 kHz at 20 mA and 1.50 MHz at 30 mA. At
+each NMOS turn-off 39 mA (typ) and 31 mA (fast) still flows, which the body
+diode then carries.
 
-The block rows below were run bench by bench with `signoff sim` on the
-schematic when the zero comparator gained its half finger, before its core
-was moved into a cell of its own. Each figure names its bench, corners and
-samples.
+### CI rows
 
-| Row | Limit | Result | Run | Status |
-|---|---|---|---|---|
-| zc_threshold | 11 to 19 mV | 14.33 to 15.53 mV | cal, typ, slow, fast, 30 samples | met |
-| zc_spread, sigma before trim | at most 8 mV (stretch) | 1.46 to 1.91 mV | cal, typ, slow, fast, 30 samples | met |
-| zc_centre, trimmed threshold less 15 mV | -0.8 to 0.8 mV | -0.67 to 0.53 mV | cal, typ, slow, fast, 30 samples | met |
-| zc_centre_mean, mean of the same | -0.25 to 0.25 mV | -0.05 to 0.00 mV | cal, typ, slow, fast, 30 samples | met |
-| zc_drift_hot, trimmed at -20 C, read at 100 C | 11 to 19 mV | 8.1 to 23.3 mV, 17 of 90 outside; after the split 12.1 to 21.9 mV at typ, 7 of 30 outside | zc_drift, typ, slow, fast, 30 samples; after the split typ only | open |
-| zc_drift_cold, trimmed at 100 C, read at -20 C | 11 to 19 mV | 11.9 to 17.5 mV; after the split 12.2 to 15.8 mV at typ | zc_drift, typ, slow, fast, 30 samples; after the split typ only | open until slow and fast are run again |
-| zc_lsb, largest trim step | at most 2 mV | 0.9 mV slow, 1.4 mV fast | zc_trim, slow, fast | met |
-| zc_monotonic | every step rises | yes | zc_trim, slow, fast | met |
-| zc_range_low, zc_range_high | at most 7 mV, at least 23 mV | 3.35 mV, 27.95 mV | zc_trim, slow | met |
-| zc_threshold_mid, untrimmed | 10 to 24 mV | 15.5 to 19.9 mV | zc_block, typ, slow, fast | met |
-| zc_recovery, zc_delay | at most 25 ns, 20 ns | 13.5 ns, 17.7 ns | zc_block, typ, slow, fast | met |
-| ec_offset | -5 to 5 mV | -3.43 to 2.53 mV | ec_block, typ, slow, fast, 30 samples | met |
-| ec_delay at 1 mV overdrive | at most 300 ns | 176 ns | ec_block, typ, slow, fast | met |
-| pc_threshold | 40 to 100 mV | 44.7 to 89.9 mV | pc_block, typ, slow, fast, 30 samples | met |
-| pc_recovery, pc_delay | at most 20 ns each | 9.8 ns, 10.5 ns | pc_block, typ, slow, fast | met |
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| undershoot, 1 to 20 mA step with a 1 us edge | at most 40 mV | 1.36 mV (model, typ) | met |
+| model_agreement, switching frequency at 10 mA | at most 15% | 1.17% (model 493.3 kHz, transistors 499.1 kHz, typ) | met |
+| logic_bench, failed testbench cases | 0 | 0 of 69 | met |
+| logic_reset, unknown output samples | 0 | 0 of 964 | met |
+| flow_slack_slow, flow_slack_fast, flow_violations | at least 0 ns, 0 | 0.376 ns, 0.099 ns, 0 | met |
+| zc_threshold | 11 to 19 mV | 14.45 to 15.61 mV, 90 samples | met |
+| zc_spread, sigma before trim | at most 8 mV (stretch) | 1.84 to 2.30 mV | met |
+| zc_centre, trimmed threshold less 15 mV | -0.8 to 0.8 mV | -0.55 to 0.40 mV, 90 samples | met |
+| zc_centre_mean, mean of the same | -0.25 to 0.25 mV | -0.05 mV | met |
+| zc_drift_hot, trimmed at -20 C, read at 100 C | 11 to 19 mV | 10.75 to 21.55 mV, 30 samples at typ | open |
+| zc_drift_cold, trimmed at 100 C, read at -20 C | 11 to 19 mV | 12.75 to 16.95 mV, 30 samples at typ | met |
+| zc_lsb, largest trim step | at most 2 mV | 0.9 mV slow, 1.4 mV fast | met |
+| zc_monotonic | every step rises | yes, slow and fast | met |
+| zc_range_low, zc_range_high | at most 7 mV, at least 23 mV | 3.35 mV, 27.95 mV (slow) | met |
+| zc_threshold_mid, untrimmed | 10 to 24 mV | 15.5 (slow) to 19.9 mV (fast) | met |
+| zc_recovery, zc_delay | at most 25 ns, 20 ns | 14.6 ns, 17.8 ns | met |
+| ec_offset | -5 to 5 mV | -3.43 to 2.53 mV, 90 samples | met |
+| ec_delay at 1 mV overdrive | at most 300 ns | 176 ns | met |
+| pc_threshold | 40 to 100 mV | 59.9 to 79.7 mV; 44.7 to 89.9 mV over 90 samples | met |
+| pc_recovery, pc_delay | at most 20 ns each | 9.8 ns, 10.5 ns | met |
+| ton_ontime at 2.5 V and 3.3 V | 76.5 to 103.5 ns | 86.6 to 92.2 ns | met |
+| ton_blanking | 18 to 32 ns | 23.6 to 27.0 ns | met |
+| zero_to_gate_off, ctrl and driver | at most 15 ns | 3.0 ns (slow) | met |
+| dead zones, both edges | 4 to 8 ns | 5.39 to 7.63 ns | met |
+| sleep_ring, sw settled after the NMOS turns off | at most 100 ns | 34 ns (slow) | met |
+| rp, rn at typical | 0.35 to 0.5, 0.2 to 0.3 ohm | 0.393, 0.243 ohm | met |
+| gate_drive_energy, one pulse at 3.3 V | at most 0.55 nJ | 0.386 nJ | met |
+| cal_time, reset release to run | at most 15 us | 9.20 us | met |
+| cal_fault with vcal open, no ibias, avdd ramping | raised, mid-code, run high | raised, 16, run high at every corner | met |
 
-On the extracted core, `signoff sim signoff/ticos.toml cal -j 2` (30 samples at typ, slow
-and fast) gave zc_threshold 14.45 to 15.61 mV, zc_spread at most 2.30 mV, zc_centre -0.55 to
-0.40 mV and zc_centre_mean -0.05 mV, all met, and the last CI run gave zc_drift_hot 10.75 to
-21.55 mV at typ (30 samples).
-
-The hot drift row is open and stands in `signoff/pending`. The section on
-temperature below gives its cause.
-
-Moving the matched core into its own cell (`zc_core`) left every nominal
-figure unchanged (zc_block and zc_trim print the same values at typ), but it
-changed the order in which the mismatch draws fall on the devices, so each
-sample is a different part. The cal bench was run again after the split
-(`signoff sim signoff/ticos.toml cal --samples 30`, schematic): zc_threshold
-14.41 to 15.53 mV, zc_spread 1.58 to 2.03 mV, zc_centre -0.50 to 0.28 mV and
-zc_centre_mean -0.11 mV at typ, all met.
+Each figure is the worst over typ, slow and fast unless a corner is named,
+and the mismatch rows take 30 fixed-seed samples at each corner. The hot
+drift row is open and stands in `signoff/pending`. The section on temperature
+below gives its cause.
 
 ### Layout
 
@@ -130,28 +139,14 @@ core settles faster because the kit's models leave out their own overlap and
 fringe estimate on extracted devices (`pre_layout=0`), and at the slow corner,
 where the switch's gate drive is lowest, that outweighs the wiring.
 
-CI prints the CPU time of every run and the sum over every simulation. The
-converter runs take 10 to 35 CPU minutes each (rising is the longest, and the
-slow rising run is stopped by its 60-minute limit), and the whole of CI about
-683 CPU minutes and 132 minutes of wall time on 8 cores (the last CI run, extracted core) against the budget of 180, so CI does not yet fit a
-2-core machine. `cpu_time` in `signoff/pending` and `doc/failures.rst` give the
-cause and the attempts. A cal run takes 11 to 19 s, a zc_drift run about 5 s,
-an ec_block run 0.9 s and a pc_block run 1.4 s, so their 90 samples each add
-about 19, 7.5, 1.3 and 2.1 minutes.
-
-Block rows of the project's own (schematic, every corner unless noted), from
-the same run:
-
-| Block | Figure | Worst |
-|---|---|---|
-| ton | on-time at 2.5 V and 3.3 V | 86.6 to 92.2 ns |
-| ton | blanking tap | 23.6 to 27.0 ns |
-| ctrl and driver | zout to NMOS gate off | 3.0 ns (slow) |
-| driver | dead zone, both edges | 5.4 to 7.6 ns |
-| power | Rp, Rn at typical | 0.39 ohm, 0.24 ohm |
-| power | switch node settled after turn-off | 34 ns (slow) |
-| zc_cal | release to run | 9.2 us |
-| zc_cal | cal_fault with vcal open, no ibias, avdd ramping | raised, mid-code, run high |
+CI prints the time of every ngspice run, its budget by bench (`.ci/budget`,
+142 minutes planned) against what each bench spent, and the sum over every
+simulation. In the CI run above the sum was 72.5 minutes against the 180
+allowed, and 38.5 minutes of wall time on two cores. The cal bench's 90
+samples took 37 minutes of it (18 to 36 s a run), the model bench 5.3 minutes
+and each zc_trim run about 1.6 minutes. A converter run takes 20 to 45 CPU
+minutes and the rising bench over an hour, which is why they run outside CI
+(`cpu_time` in `signoff/pending`, and `doc/failures.rst` for the attempts).
 
 The block benches were also run once at four crossings that the locked corners
 leave out: ss at 3.3 V and -20 C, ff at 2.5 V and 100 C, and each process with
@@ -306,6 +301,7 @@ everything that failed is listed in `signoff/pending`.
 
 ```
 make typ        # steady and rising converter runs at the typical corner, figures printed
+make corners    # the converter benches at typ, slow and fast, judged against the converter rows, outside CI
 make test       # builds the logic, runs the unit tests and signoff run on every configuration
 make mc         # the calibration bench with 30 fixed-seed mismatch samples
 make logic      # the calibration logic's cocotb testbench and reset test in Icarus Verilog
@@ -317,7 +313,7 @@ make layout     # draws the zero comparator's matched core into build/layout/zc_
 make cal        # make logic and make flow
 make flow       # zc_cal through the stock OpenROAD flow into build/flow, slack and route violations printed
 make flow-png   # the routed block's picture, doc/zc_cal_routed.png
-make datasheet  # doc/datasheet.rst and its plots from finished runs, outside CI (needs matplotlib)
+make datasheet  # doc/datasheet.rst and its plots from the CI, corners, drift-room and model runs (needs matplotlib)
 ```
 
 ngspice 45 with d_cosim, Verilator, Icarus Verilog 13, Python 3 with NumPy,
