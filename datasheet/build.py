@@ -230,13 +230,21 @@ def post_figures(folder):
     return None, "no figures yet"
 
 
-def efficiency_curve(converter_spec):
-    """Efficiency in % against load in mA at 3.3 V, per corner, and what is missing."""
+def efficiency_curve(converter_spec, own_supply=None):
+    """Efficiency in % against load in mA at 3.3 V, per corner, and what is missing.
+
+    A corner whose own supply is 3.3 V has its plain run at 3.3 V too, which
+    stands in where no run was made with --at vdd=3.3.
+    """
+    own_supply = own_supply or {}
     curves, missing = {}, []
     for corner in CORNERS:
         points = []
         for load in LOADS_MA:
             folder = Path(converter_spec) / f"steady{load}" / f"{corner}_vdd_3.3"
+            plain = Path(converter_spec) / f"steady{load}" / corner
+            if not folder.is_dir() and own_supply.get(corner) == 3.3 and plain.is_dir():
+                folder = plain
             figures, reason = post_figures(folder)
             if figures is None:
                 missing.append(f"{load} mA at {corner} ({reason})")
@@ -552,9 +560,10 @@ def build(args):
     text += list_table(["Corner", "Process", "Rail", "vddl", "Temperature", "Passives"], corner_rows)
 
     text += section("Specification")
-    text += ["Each row gives its worst figure and where it fell. The converter rows come from the "
-             "converter run, which CI does not make, and list the figure at every corner that run "
-             "holds. The other rows come from the sign-off run. Its configuration is of kind models, "
+    text += ["Each row gives its worst figure and where it fell. The converter rows list the figure "
+             "at every corner their run holds. They come from the sign-off run where CI runs their "
+             "bench (steady20), and from the converter run, which CI does not make, for the other "
+             "benches. The other rows come from the sign-off run. Its configuration is of kind models, "
              "so signoff calls each of its runs schematic, and the View column says where the zero "
              "comparator's core was simulated from its extraction.", ""]
     spec_table = []
@@ -566,12 +575,18 @@ def build(args):
         limit = limit_text(row) + (f" {row['unit']}" if row.get("unit") else "")
         name = f"``{row['name']}``" + (" (stretch)" if row.get("stretch") else "")
         if row["name"] in converter_names:
-            spec = rising_spec if row["figure"].startswith("rising.") else converter_spec
-            values, gaps, status = converter_row(row, spec, converter_table)
+            # CI runs steady20, so its rows are read from the sign-off run.
+            signed = table.get(row["name"])
+            if signed and signed["Worst"]:
+                spec, judged, source = signoff_spec, table, "sign-off run, "
+            else:
+                spec = rising_spec if row["figure"].startswith("rising.") else converter_spec
+                judged, source = converter_table, "converter run, "
+            values, gaps, status = converter_row(row, spec, judged)
             figure_text = ", ".join(values) if values else "none"
             where = "; ".join(gaps) if gaps else "as listed"
             view = view_of(row["figure"], spec) if values else ""
-            spec_table.append([name, limit, figure_text, where, view, "converter run, " + status])
+            spec_table.append([name, limit, figure_text, where, view, source + status])
             continue
         entry = table.get(row["name"])
         bench, figure_name = row["figure"].split(".")
@@ -606,7 +621,8 @@ def build(args):
 
     text += section("Plots")
 
-    curves, missing = efficiency_curve(converter_spec)
+    curves, missing = efficiency_curve(converter_spec,
+                                       {corner["name"]: corner["vdd"] for corner in limits["corner"]})
     if any(curves.values()):
         plot_efficiency(curves, plots / "efficiency.png")
         caption = ("Efficiency against load at 3.3 V, converter run, transistors with the zero "

@@ -218,6 +218,52 @@ with other runs and before the model and flow benches were added, took 115.6
 CPU minutes and 62 minutes of wall time, and ended in SIGNOFF OPEN for ticos
 and SIGNOFF PASS for zc, with both planted faults of ticos caught.
 
+steady20 back in CI
+-------------------
+
+The CI run of the tree without the converter benches (``.ci/run`` on a clean
+clone, held to two cores with ``taskset``, nothing else on those cores) took
+72.5 CPU minutes and 38.5 minutes of wall time, against 115.6 and 62 minutes
+for the same benches on a machine shared with other runs. ``make corners`` on
+the same tree, with its 21 runs on six cores and nothing else on them, showed
+what the converter runs cost when each has a core to itself (ngspice's
+analysis time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - typ and fast
+     - slow, 2.5 V
+     - slow, 3.3 V
+   * - steady1
+     - 11 to 15 minutes
+     - stops at 11.59 us, 2 minutes
+     - 16 minutes
+   * - steady10
+     - 15 minutes
+     - stops at 11.59 us, 2 minutes
+     - not run
+   * - steady20
+     - 11 to 12 minutes
+     - stops at 11.59 us, 2 minutes
+     - 16 minutes
+   * - steady30
+     - 17 to 18 minutes
+     - stops at 11.59 us, 2 minutes
+     - not run
+   * - rising
+     - 46 to 48 minutes
+     - stops at 19.05 us, 23 minutes
+     - not run
+
+The 21 runs took 321 CPU minutes, not the 500 estimated from shared runs, and
+signoff runs steady1 and steady20 twice at typ and fast, once for the rows at
+the corner's own supply and once for the rows stated at 3.3 V. steady20's six
+runs take about 65 minutes, which fits beside the 72.5 minutes of the rest, so
+steady20 runs in CI again. It carries ``function``, ``function_typ`` and the
+20 mA efficiency rows. The other 15 runs (256 minutes) stay outside CI.
+
 Tighter tolerances at 2.5 V only
 --------------------------------
 

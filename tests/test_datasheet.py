@@ -262,3 +262,17 @@ def test_room_paragraph_without_figure():
 def test_room_paragraph_missing_table():
     with pytest.raises(build.DatasheetError, match="cannot read"):
         build.room_paragraph(ROOM / "no_such_run" / "spec")
+
+
+def test_efficiency_curve_from_the_corner_supply():
+    own = build.efficiency_curve(CASES / "converter_own_supply" / "spec", {"typ": 3.3, "slow": 2.5})
+    curves, missing = own
+    assert curves["typ"] == [(10, 87.7), (30, 87.9)]
+    assert curves["slow"] == []
+    assert "30 mA at slow (not started)" in missing
+
+
+def test_efficiency_curve_without_the_corner_supply():
+    curves, missing = build.efficiency_curve(CASES / "converter_own_supply" / "spec")
+    assert curves["typ"] == [(10, 87.7)]
+    assert "30 mA at typ (not started)" in missing

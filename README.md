@@ -32,16 +32,17 @@ comparator, supply-independent delay units and blanking added.
 
 Two runs give the figures below, both on the same circuits.
 
-- The CI run is `.ci/run` on a clean clone at 309c083, held to two cores
+- The CI run is `.ci/run` on a clean clone at @@CICOMMIT@@, held to two cores
   with `taskset` and started with an empty HOME. `signoff run
-  signoff/ticos.toml` ended in SIGNOFF OPEN with 64 of 77 items met, every
+  signoff/ticos.toml` ended in SIGNOFF OPEN with @@CIITEMS@@ items met, every
   failure listed in `signoff/pending`, and its three planted faults caught.
   `signoff run signoff/zc.toml` ended in SIGNOFF PASS. The whole run took
-  38.5 minutes of wall time and 72.5 minutes of simulation time summed over
-  every ngspice run.
+  @@CIWALL@@ minutes of wall time and @@CICPU@@ CPU minutes summed over every
+  simulation.
 - The converter run is `make corners` (`signoff run crossings/converter.toml
-  -j 6`), made outside CI on the same tree, because its 21 converter runs take
-  about 500 CPU minutes. @@CONVVERDICT@@
+  -j 6`) on the same circuits, outside CI, because its 21 converter runs take
+  321 CPU minutes. It ended in SIGNOFF FAIL on the runs that stop at the slow
+  corner, and met every row at typ and fast.
 
 Every converter, calibration and block run simulates the zero comparator's
 matched core from its extracted layout (Magic, with wiring capacitance) and
@@ -51,34 +52,38 @@ of kind models.
 
 ### Converter
 
+CI runs steady20 at every corner, and with it the main function and the
+20 mA efficiency. The other converter benches run only in the converter run.
 At the slow corner (ss, 2.5 V, -20 C) every converter run stops in ngspice
 with "timestep too small": the four steady runs at 11.59 us, in the first
-pulse after `run` rises, @@RISINGSLOW@@. The rows they feed stay open in
-`signoff/pending`, and `doc/failures.rst` records the attempts. The slow
-column at 3.3 V comes from the efficiency rows, which are stated at 3.3 V.
+pulse after `run` rises, and rising at 19.05 us. The rows they feed stay open
+in `signoff/pending`, and `doc/failures.rst` records the attempts. The
+efficiency rows are stated at 3.3 V, so their slow column comes from runs at
+ss, 3.3 V and -20 C, which end normally.
 
-| Row | Limit | typ | slow | fast | Status |
-|---|---|---|---|---|---|
-| function_typ, deviation from 1.2 V at 20 mA | at most 2% | 0.157% | | | met in the converter run |
-| function, the same at every corner | at most 2% | 0.157% | stopped at 11.59 us | 0.160% | open |
-| vout_mean_10ma | 1.176 to 1.224 V | 1.2007 V | stopped at 11.59 us | 1.2007 V | open |
-| vout_mean_30ma | 1.176 to 1.224 V | 1.2003 V | stopped at 11.59 us | 1.2003 V | open |
-| ripple_1ma | at most 20 mV | 2.64 mV | stopped at 11.59 us | 2.68 mV | open |
-| ripple_30ma | at most 20 mV | 2.34 mV | stopped at 11.59 us | 2.37 mV | open |
-| efficiency_1ma_typ, 3.3 V | at least 80% | 85.6% | | | met in the converter run |
-| efficiency_20ma_typ, 3.3 V | at least 80% | 87.9% | | | met in the converter run |
-| efficiency_1ma, 3.3 V | at least 72% | 85.6% | @@E1SLOW@@ (3.3 V) | 85.7% | @@E1STATUS@@ |
-| efficiency_20ma, 3.3 V | at least 72% | 87.9% | @@E20SLOW@@ (3.3 V) | 88.0% | @@E20STATUS@@ |
-| controller_current at 1 mA | at most 30 uA | 16.3 uA | | | met in the converter run |
-| startup, 10 mA from 1.0 V | at most 100 us | @@RISETYP@@ | @@RISESLOW@@ | @@RISEFAST@@ | open |
-| efficiency_20ma_stretch | at least 85% | 87.9% | | | met in the converter run |
-| ripple_1ma_stretch, ripple_30ma_stretch | at most 10 mV | 2.64 mV, 2.34 mV | | | met in the converter run |
+| Row | Limit | typ | slow | fast | Run | Status |
+|---|---|---|---|---|---|---|
+| function_typ, deviation from 1.2 V at 20 mA | at most 2% | 0.157% | | | CI | met |
+| function, the same at every corner | at most 2% | 0.157% | stopped at 11.59 us | 0.160% | CI | open |
+| efficiency_20ma_typ, 3.3 V | at least 80% | 87.9% | | | CI | met |
+| efficiency_20ma, 3.3 V | at least 72% | 87.9% | 85.9% | 88.0% | CI | met |
+| efficiency_20ma_stretch, 3.3 V | at least 85% | 87.9% | | | CI | met |
+| vout_mean_10ma | 1.176 to 1.224 V | 1.2007 V | stopped at 11.59 us | 1.2007 V | corners | open |
+| vout_mean_30ma | 1.176 to 1.224 V | 1.2003 V | stopped at 11.59 us | 1.2003 V | corners | open |
+| ripple_1ma | at most 20 mV | 2.64 mV | stopped at 11.59 us | 2.68 mV | corners | open |
+| ripple_30ma | at most 20 mV | 2.34 mV | stopped at 11.59 us | 2.37 mV | corners | open |
+| efficiency_1ma_typ, 3.3 V | at least 80% | 85.6% | | | corners | open in CI |
+| efficiency_1ma, 3.3 V | at least 72% | 85.6% | 83.8% | 85.7% | corners | open in CI |
+| controller_current at 1 mA | at most 30 uA | 16.3 uA | | | corners | open in CI |
+| startup, 10 mA from 1.0 V | at most 100 us | 17.8 us | stopped at 19.05 us | 19.2 us | corners | open |
+| ripple_1ma_stretch, ripple_30ma_stretch | at most 10 mV | 2.64 mV, 2.34 mV | stopped at 11.59 us | 2.68 mV, 2.37 mV | corners | stretch, not judged in CI |
 
-CI lists every row of this table in `signoff/pending`, because CI does not
-run the converter benches. The switching frequency at the typical corner is
-50 kHz at 1 mA, 499 kHz at 10 mA, 998 kHz at 20 mA and 1.50 MHz at 30 mA. At
-each NMOS turn-off 39 mA (typ) and 31 mA (fast) still flows, which the body
-diode then carries.
+"Open in CI" marks a row that the converter run met at every corner it
+judges but that CI cannot judge, because CI does not run its bench. The
+switching frequency at the typical corner is 50 kHz at 1 mA, 499 kHz at
+10 mA, 998 kHz at 20 mA and 1.50 MHz at 30 mA. At each NMOS turn-off 39 mA
+(typ), 49 mA (slow, 3.3 V) and 31 mA (fast) still flows, which the body diode
+then carries.
 
 ### CI rows
 
