@@ -107,16 +107,17 @@ the case stands in ``signoff/pending``.
      - medium
      - A damping switch from sw to vout, on whenever no phase is active.
        Faults aimed at short block benches.
-     - Row ``sleep_ring``. The ring is damped, but a converter run still
-       costs 20 to 30 CPU minutes (about 1,750 time points a pulse on the
-       kit's compiled transistors), and the whole of CI took 683 CPU minutes
-       with the 21 converter runs in it. Those runs now go outside CI
-       (``make corners``, ``crossings/converter.toml``), the model bench
-       keeps one 10 mA converter run at typical in CI, and the locked
-       converter rows stand in ``signoff/pending``. ``.ci/run`` prints the
-       budget of ``.ci/budget`` against the time each bench spent, and the
-       CPU time summed over every simulation. ``doc/failures.rst`` records
-       the attempts. Listed as ``cpu_time``.
+     - Row ``sleep_ring``. The ring is damped, but a steady converter run
+       still costs 11 to 18 CPU minutes and rising 46 to 48 (about 1,750
+       time points a pulse on the kit's compiled transistors), 321 minutes
+       for the 21 converter runs. CI runs steady20 at every corner, which
+       carries ``function`` and the 20 mA efficiency, and the model bench's
+       one 10 mA converter run at typical. The other 15 converter runs go
+       outside CI (``make corners``, ``crossings/converter.toml``) and their
+       locked rows stand in ``signoff/pending``. ``.ci/run`` prints the
+       budget of ``.ci/budget`` against the time each bench spent, the CPU
+       time summed over every simulation and the wall time: 108.8 CPU minutes and 56 minutes of wall time in the CI run at 57915ca held to two cores, of which steady20 took 52 minutes.
+       ``doc/failures.rst`` records the attempts. Listed as ``cpu_time``.
    * - R9
      - The charge per pulse in the plan's table was wrong (23 nC at 3.3 V).
      - low

@@ -291,6 +291,39 @@ The same steady20 deck at the slow corner at 3.3 V with the standard options
 took 2650 s (71,900 accepted points). Both settings need more than the bench's
 60 minutes, so neither was kept, and the 2.5 V runs use the standard options.
 
+Slow corner at 2.5 V with the extracted core
+--------------------------------------------
+
+Every converter run at the slow corner at 2.5 V still stops with "timestep
+too small", the steady runs at 11.59 us and rising at 19.05 us. These
+options were tried on copies of the slow steady10 deck cut at 14 us (ngspice
+on the deck that ``make corners`` wrote, one core each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change at 2.5 V
+     - Result
+   * - none
+     - stops at 11.59 us after 68 s
+   * - ``gmin=1e-11``
+     - stops at 11.59 us
+   * - ``newtrunc``
+     - stops at 11.59 us
+   * - ``maxord=1`` (backward Euler)
+     - had not reached 14 us after 28 CPU minutes, stopped by hand
+   * - largest step 5 ns
+     - reaches 14 us, 414 s
+   * - largest step 2 ns
+     - reaches 14 us, 426 s
+
+With the largest step at 5 ns at 2.5 V, the whole slow runs (``signoff sim
+crossings/converter.toml ... --corner slow --at vdd=2.5``) stopped later
+instead: steady1 at 67.97 us, steady10 at 18.34 us, steady20 at 18.17 us and
+steady30 at 20.15 us, each after 12 to 18 CPU minutes. A shorter step only
+moves the failing trip, as the 10 ns step did before, so the deck keeps
+10 ns. The rows stay in ``signoff/pending``.
+
 Back-annotated core and CPU time
 --------------------------------
 

@@ -32,15 +32,16 @@ comparator, supply-independent delay units and blanking added.
 
 Two runs give the figures below, both on the same circuits.
 
-- The CI run is `.ci/run` on a clean clone at @@CICOMMIT@@, held to two cores
+- The CI run is `.ci/run` on a clean clone at 57915ca, held to two cores
   with `taskset` and started with an empty HOME. `signoff run
-  signoff/ticos.toml` ended in SIGNOFF OPEN with @@CIITEMS@@ items met, every
+  signoff/ticos.toml` ended in SIGNOFF OPEN with 67 of 77 items met, every
   failure listed in `signoff/pending`, and its three planted faults caught.
   `signoff run signoff/zc.toml` ended in SIGNOFF PASS. The whole run took
-  @@CIWALL@@ minutes of wall time and @@CICPU@@ CPU minutes summed over every
+  56 minutes of wall time and 108.8 CPU minutes summed over every
   simulation.
 - The converter run is `make corners` (`signoff run crossings/converter.toml
-  -j 6`) on the same circuits, outside CI, because its 21 converter runs take
+  -j 6`) at 440742b, whose circuits and benches are those of the CI run,
+  made outside CI because its 21 converter runs take
   321 CPU minutes. It ended in SIGNOFF FAIL on the runs that stop at the slow
   corner, and met every row at typ and fast.
 
@@ -145,29 +146,30 @@ fringe estimate on extracted devices (`pre_layout=0`), and at the slow corner,
 where the switch's gate drive is lowest, that outweighs the wiring.
 
 CI prints the time of every ngspice run, its budget by bench (`.ci/budget`,
-142 minutes planned) against what each bench spent, and the sum over every
-simulation. In the CI run above the sum was 72.5 minutes against the 180
-allowed, and 38.5 minutes of wall time on two cores. The cal bench's 90
-samples took 37 minutes of it (18 to 36 s a run), the model bench 5.3 minutes
-and each zc_trim run about 1.6 minutes. A converter run takes 20 to 45 CPU
-minutes and the rising bench over an hour, which is why they run outside CI
+171 minutes planned) against what each bench spent, and the CPU time summed
+over every simulation. In the CI run above the sum was 108.8 minutes against
+the 180 allowed, and the wall time 56 minutes on two cores. steady20's six
+runs took 52 minutes of it (9 to 13 minutes each, and 1.3 minutes for the
+slow run that stops), the cal bench's 90 samples 26 minutes, and the model
+bench 4.4 minutes. The other converter benches take 11 to 18 CPU minutes a
+steady run and 46 to 48 minutes for rising, which is why they run outside CI
 (`cpu_time` in `signoff/pending`, and `doc/failures.rst` for the attempts).
 
 The block benches were also run once at four crossings that the locked corners
 leave out: ss at 3.3 V and -20 C, ff at 2.5 V and 100 C, and each process with
 the other passives. `make crossings` runs them outside CI in about 12 CPU
-minutes. All 37 items held there were met on the schematic netlists (SIGNOFF
-PASS), in a run made before the zero comparator's core was extracted; the
-crossings now simulate the extracted core too and have not been run on it. `doc/corners.rst` gives the table, the rows that stay at the locked
-corners and what was not run.
+minutes. All 37 items held there were met (SIGNOFF PASS) with the zero
+comparator's core extracted, in a run at 440742b. The closest is
+`zc_recovery`, 21.8 ns at ff and 2.5 V against its 25 ns limit.
+`doc/corners.rst` gives the table, the rows that stay at the locked corners
+and what was not run.
 
 ### Logic flow
 
 `make flow` takes the calibration logic through the stock OpenROAD flow for
 ihp-sg13g2 to a routed block and times it at the slow and fast Liberty
-corners with a 5% derate (`doc/flow.rst`). The figures come from
-`signoff sim signoff/ticos.toml flow --corner typ`, on the routed layout
-extracted with OpenRCX. Each slack is the worse of setup and hold at that
+corners with a 5% derate (`doc/flow.rst`). The figures come from the flow
+bench of the CI run, on the routed layout extracted with OpenRCX. Each slack is the worse of setup and hold at that
 corner.
 
 | Row | Limit | Result | Status |
@@ -186,9 +188,9 @@ Rn, the dead zones, the on-time and blanking, each comparator's threshold and
 delay, and the body diode from block runs at the corner, and runs the
 specification's filter with the load as a current. `make model` runs its
 command bench at typ, which also simulates the whole converter on transistors
-at 10 mA for the switching frequency. The figures below are from `signoff sim
-signoff/ticos.toml model --corner typ`, which took about 10 CPU minutes, 8 of
-them in the transistor run.
+at 10 mA for the switching frequency. The figures below are from the model
+bench of the CI run, which spent 4.4 minutes in ngspice, most of it in the
+transistor run.
 
 | Figure | typ | From |
 |---|---|---|
@@ -243,14 +245,15 @@ empties the inductor and the converter cannot lock with the NMOS on.
 The trim holds the temperature of the last reset release. The mid-code
 threshold moves only from 16.0 mV at -20 C to 19.2 mV at 100 C, but the trim
 step grows from 0.58 mV to 1.46 mV (zc_trim, typical process, schematic), so
-the farther a part's code is from mid-code, the more its threshold drifts. A
-part trimmed at 100 C stays inside 11 to 19 mV at -20 C. A part trimmed at
--20 C on a code far from mid-code reads 8 to 23 mV at 100 C. This is open
+the farther a part's code is from mid-code, the more its threshold drifts. In
+the CI run (30 samples at typ, extracted core) a part trimmed at 100 C stays
+inside 11 to 19 mV at -20 C (12.75 to 16.95 mV), but a part trimmed at -20 C
+reads 10.75 to 21.55 mV at 100 C, 5 of the 30 outside. This is open
 (`zc_drift_hot` in `signoff/pending`).
 
 A part trimmed at 27 C stays inside the window at both ends. `make drift-room`
-(30 samples at each of typ, slow and fast, extracted zero comparator core,
-SIGNOFF PASS) reads 13.35 to 16.45 mV at -20 C and 11.96 to 18.25 mV at 100 C
+at 440742b (30 samples at each of typ, slow and fast, extracted zero
+comparator core, SIGNOFF PASS) reads 13.35 to 16.45 mV at -20 C and 11.96 to 18.25 mV at 100 C
 over the 90 samples. A reset release at room temperature therefore holds the
 threshold over the whole range; one at either end may not.
 
@@ -354,9 +357,8 @@ clocks after. A failed case is printed as a missed case and counted.
 The reset test (`benches/zc_cal_reset_tb.sv`) holds `rst_n` low with `zout`
 at 0, 1, x and z, releases it, asserts it again during the search and releases
 it once more. Every output is sampled every 50 ns and at each change, and
-`reset_unknowns` counts the samples with an x or z bit. On this tree
-`signoff sim signoff/ticos.toml logic --corner typ` gave 0 of 69 cases missed
-and 0 of 964 samples unknown, in 3 s of CPU time. With the planted fault
+`reset_unknowns` counts the samples with an x or z bit. In the CI run the
+logic bench gave 0 of 69 cases missed and 0 of 964 samples unknown. With the planted fault
 `tests/faults/sar_wrong_decision.patch` (bit 2 never cleared) the same bench
 missed 40 cases.
 
