@@ -262,7 +262,9 @@ signoff runs steady1 and steady20 twice at typ and fast, once for the rows at
 the corner's own supply and once for the rows stated at 3.3 V. steady20's six
 runs take about 65 minutes, which fits beside the 72.5 minutes of the rest, so
 steady20 runs in CI again. It carries ``function``, ``function_typ`` and the
-20 mA efficiency rows. The other 15 runs (256 minutes) stay outside CI.
+20 mA efficiency rows. The other 15 runs (256 minutes) stay outside CI. The
+CI run that followed, at 57915ca on two cores, took 108.8 CPU minutes and 56
+minutes of wall time, of which steady20's six runs took 52 minutes.
 
 Tighter tolerances at 2.5 V only
 --------------------------------
