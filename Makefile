@@ -47,7 +47,7 @@ drift-room: layout
 	@status=0; $(SIGNOFF) run crossings/zc_drift_room.toml -j 2 -v || status=$$?; \
 	  cat build/signoff/zc_drift_room/spec/table.md || status=1; exit $$status
 
-# The converter from 0 V at the fast corner, kept out of CI (about three CPU
+# The converter from 0 V at the fast corner, kept out of CI (about two CPU
 # hours). The table is printed even when a row fails.
 start-from-zero: cosim layout
 	@status=0; $(SIGNOFF) run crossings/start_from_zero.toml -v || status=$$?; \

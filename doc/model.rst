@@ -198,7 +198,10 @@ discharge takes microseconds and the next charge starts from the 40 to 60 mA
 left at the NMOS turn-off, so the peak comparator ends every charge there
 (after about 47 ns near 0 V, and about 76 ns near 1.2 V).
 The peak current is its 171 mA trip plus the current's rise through the
-comparator and driver delays.
+comparator and driver delays. On transistors at the fast corner
+(``make start-from-zero`` at 440742b, extracted core) the current peaked at
+283.8 mA, against the model's 206 mA at typ, because the fast corner's
+comparator threshold and delays differ and the model is fitted at typ only.
 
 Threshold jitter
 ----------------

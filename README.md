@@ -82,7 +82,13 @@ ss, 3.3 V and -20 C, which end normally.
 | ripple_1ma_stretch, ripple_30ma_stretch | at most 10 mV | 2.64 mV, 2.34 mV | stopped at 11.59 us | 2.68 mV, 2.37 mV | corners | stretch, not judged in CI |
 
 "Open in CI" marks a row that the converter run met at every corner it
-judges but that CI cannot judge, because CI does not run its bench. The
+judges but that CI cannot judge, because CI does not run its bench.
+
+The start from 0 V runs outside CI too. `make start-from-zero` at 440742b
+(10 mA at the fast corner, extracted core, 117 CPU minutes) ended in SIGNOFF
+PASS. The inductor current peaked at 283.8 mA against the plan's 300 mA, never
+fell below -0.3 mA, and the output stayed within 2% of 1.2 V from 96.0 us
+after `run` rose, ending the record at 1.2013 V. The
 switching frequency at the typical corner is 50 kHz at 1 mA, 499 kHz at
 10 mA, 998 kHz at 20 mA and 1.50 MHz at 30 mA. At each NMOS turn-off 39 mA
 (typ), 49 mA (slow, 3.3 V) and 31 mA (fast) still flows, which the body diode
