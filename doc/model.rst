@@ -200,8 +200,10 @@ left at the NMOS turn-off, so the peak comparator ends every charge there
 The peak current is its 171 mA trip plus the current's rise through the
 comparator and driver delays. On transistors at the fast corner
 (``make start-from-zero`` at 440742b, extracted core) the current peaked at
-283.8 mA, against the model's 206 mA at typ, because the fast corner's
-comparator threshold and delays differ and the model is fitted at typ only.
+283.8 mA, against the model's 206 mA at typ. The two are not compared as a
+row, because the model takes its parameters at typ only, and the peak
+comparator's threshold at the fast corner is higher (79.7 mV against 67.1 mV
+at typ in the CI run).
 
 Threshold jitter
 ----------------
