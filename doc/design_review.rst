@@ -117,7 +117,7 @@ the case stands in ``signoff/pending``.
        outside CI (``make corners``, ``crossings/converter.toml``) and their
        locked rows stand in ``signoff/pending``. ``.ci/run`` prints the
        budget of ``.ci/budget`` against the time each bench spent, the CPU
-       time summed over every simulation and the wall time: 108.8 CPU minutes and 56 minutes of wall time in the CI run at 57915ca held to two cores, of which steady20 took 52 minutes, and 18 minutes of wall time on seven cores at 7d71bbe.
+       time summed over every simulation and the wall time: 108.8 CPU minutes and 56 minutes of wall time in the CI run at 57915ca held to two cores, of which steady20 took 52 minutes, and 19 minutes of wall time on seven cores at 3724d88.
        ``doc/failures.rst`` records the attempts. Listed as ``cpu_time``.
    * - R9
      - The charge per pulse in the plan's table was wrong (23 nC at 3.3 V).

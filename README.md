@@ -38,9 +38,10 @@ Two runs give the figures below, both on the same circuits.
   failure listed in `signoff/pending`, and its three planted faults caught.
   `signoff run signoff/zc.toml` ended in SIGNOFF PASS. The whole run took
   56 minutes of wall time and 108.8 CPU minutes summed over every
-  simulation. The same run at 7d71bbe, which changed only documents, pending
-  reasons and the datasheet's generator and tests, on seven cores, gave the same table in
-  18 minutes of wall time and 110.7 CPU minutes.
+  simulation. The same run at 3724d88, which changed only documents, pending
+  reasons, a Makefile comment and the datasheet's generator and tests, on
+  seven cores, gave the same table in 19 minutes of wall time and 114.8 CPU
+  minutes.
 - The converter run is `make corners JOBS=6` (`signoff run crossings/converter.toml
   -j 6`) at 440742b, whose circuits and benches are those of the CI run,
   made outside CI because its 21 converter runs take
