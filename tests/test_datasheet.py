@@ -265,8 +265,8 @@ def test_room_paragraph_missing_table():
 
 
 def test_efficiency_curve_from_the_corner_supply():
-    own = build.efficiency_curve(CASES / "converter_own_supply" / "spec", {"typ": 3.3, "slow": 2.5})
-    curves, missing = own
+    curves, missing = build.efficiency_curve(CASES / "converter_own_supply" / "spec",
+                                             {"typ": 3.3, "slow": 2.5})
     assert curves["typ"] == [(10, 87.7), (30, 87.9)]
     assert curves["slow"] == []
     assert "30 mA at slow (not started)" in missing
