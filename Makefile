@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVERTER_BENCHES := steady1 steady10 steady20 steady30 rising
 JOBS ?= 4
 
-.PHONY: all typ corners mc model logic cal crossings drift-room start-from-zero layout layout-png flow flow-png datasheet pytest test clean
+.PHONY: all typ corners mc model logic cal crossings drift-room start-from-zero fault-mode-start layout layout-png flow flow-png datasheet pytest test clean
 
 all: cosim
 
@@ -52,6 +52,14 @@ drift-room: layout
 start-from-zero: cosim layout
 	@status=0; $(SIGNOFF) run crossings/start_from_zero.toml -v || status=$$?; \
 	  cat build/signoff/start_from_zero/spec/table.md || status=1; exit $$status
+
+# The same start with the zero comparator's output stuck low (design review
+# S2), kept out of CI. Its bench body is generated from the converter bench and
+# the top level, and the check fails if the committed copy is not current.
+fault-mode-start: cosim layout
+	$(PYTHON) benches/fault_mode_deck.py --check
+	@status=0; $(SIGNOFF) run crossings/fault_mode_start.toml -v || status=$$?; \
+	  cat build/signoff/fault_mode_start/spec/table.md || status=1; exit $$status
 
 # The zero comparator's matched core, drawn from the kit's PCells by KLayout
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)

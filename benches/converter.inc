@@ -60,6 +60,22 @@ ctrim2 trim2 0 5f
 ctrim1 trim1 0 5f
 ctrim0 trim0 0 5f
 
+* Step guard, part of the bench and not of the circuit. The kit's compiled
+* transistors have no limiting of their own, so a time step that carries a
+* comparator trip and the control logic behind it in one go can drive the
+* Newton iterates hundreds of volts outside the rails, and ngspice retries each
+* shorter step from that failed iterate, so the run stops (doc/failures.rst).
+* While a charge or discharge phase is on (pon or non high), a behavioural
+* source drives a 100 MHz sine onto a 1 pF capacitor of its own, whose
+* truncation error holds each step under about 0.6 ns up to the trip that ends
+* the phase. It reads pon and non through voltage-controlled sources, which load
+* no node of the circuit. Only the runs below 3 V have stopped this way, so only
+* they carry the guard, which costs a run at 3.3 V about 18% more time points.
+.param fguard=100meg guard_on={vdd < 3 ? 1 : 0}
+bguard_act guard_act 0 v = max(v(xdut.pon), v(xdut.non))
+bguard guard 0 v = {guard_on} * min(1, max(0, v(guard_act) - 0.8)) * sin({6.283185307*fguard} * time)
+cguard guard 0 1p
+
 * The operating point of the whole converter does not converge, so the run
 * starts from initial conditions that every source and capacitor satisfy: the
 * supplies, reference and bias ramp up from 0 V, and only the filter is charged.
@@ -107,7 +123,8 @@ let run = v(xdut.run_h)
 let eout = v(xdut.eout)
 let startp = v(xdut.startp)
 let ng = v(xdut.ng)
-write converter.raw vout vcap iload il vpvdd ipvdd vavdd iavdd vvddl ivddl run eout startp ng
+let fault = v(cal_fault)
+write converter.raw vout vcap iload il vpvdd ipvdd vavdd iavdd vvddl ivddl run eout startp ng fault
 echo "view: schematic netlists, the zero comparator core extracted where signoff lists its layout"
 rusage all
 .endc

@@ -227,12 +227,15 @@ def settle_time(data, hold=5e-6):
 
 def start_figures(data):
     """A start from 0 V: the settling time, the peak inductor current over the
-    whole record, and the output the record ended on."""
-    require(data, ("time", "vout", "il", "run", "vavdd"))
+    whole record, the output the record ended on, and whether cal_fault (on
+    vddl) was high at the end, 1 or 0."""
+    require(data, ("time", "vout", "il", "run", "vavdd", "fault", "vvddl"))
     figures = settle_time(data)
     figures["il_peak_ma"] = 1e3 * float(data["il"].max())
     figures["il_min_ma"] = 1e3 * float(data["il"].min())
     figures["vout_end_v"] = float(data["vout"][-1])
+    high = 0.5 * float(np.median(data["vvddl"]))
+    figures["cal_fault_end"] = 1.0 if data["fault"][-1] > high else 0.0
     return figures
 
 

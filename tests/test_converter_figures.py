@@ -199,7 +199,8 @@ def start_record(peak_first):
     il[(time > 5.2e-6) & (time < 5.3e-6)] = -0.02
     il[(time > 9e-6) & (time < 9.2e-6)] = second
     data = {"time": time, "vout": vout, "il": il,
-            "run": np.where(time >= 3e-6, 3.3, 0.0), "vavdd": np.full_like(time, 3.3)}
+            "run": np.where(time >= 3e-6, 3.3, 0.0), "vavdd": np.full_like(time, 3.3),
+            "vvddl": np.full_like(time, 1.2), "fault": np.zeros_like(time)}
     return data
 
 
@@ -211,6 +212,24 @@ def test_start_known_answers_both_orders(peak_first):
     assert values["vout_end_v"] == pytest.approx(1.2)
     # vout enters the 2% band at 1.176 V, 26.46 us after run rose at 3 us
     assert values["settle_us"] == pytest.approx(26.46, abs=0.01)
+
+
+def test_start_reads_cal_fault_at_the_end():
+    data = start_record(True)
+    assert figures.start_figures(data)["cal_fault_end"] == 0.0
+    # raised at 2 us on vddl, not on avdd: 1.2 V is above half of 1.2 V
+    data["fault"] = np.where(data["time"] >= 2e-6, 1.2, 0.0)
+    assert figures.start_figures(data)["cal_fault_end"] == 1.0
+    # a fault that was raised and then cleared before the end reads 0
+    data["fault"] = np.where((data["time"] >= 2e-6) & (data["time"] < 30e-6), 1.2, 0.0)
+    assert figures.start_figures(data)["cal_fault_end"] == 0.0
+
+
+def test_start_without_cal_fault_fails():
+    data = start_record(True)
+    del data["fault"]
+    with pytest.raises(figures.MeasureError):
+        figures.start_figures(data)
 
 
 def test_start_that_never_settles_fails():
