@@ -326,6 +326,50 @@ steady30 at 20.15 us, each after 12 to 18 CPU minutes. A shorter step only
 moves the failing trip, as the 10 ns step did before, so the deck keeps
 10 ns. The rows stay in ``signoff/pending``.
 
+Newton iterates hundreds of volts outside the rails
+--------------------------------------------------
+
+The stop at the slow corner at 2.5 V was followed into the Newton iteration.
+A small C wrapper around the kit's compiled PSP model (built outside the
+repository and loaded in place of the kit's file for this probe only; it calls
+the kit's own evaluation and changes nothing) printed every transistor whose
+terminal or internal voltages left -3.2 to 3.2 V, on the deck that ``signoff
+sim signoff/ticos.toml steady20 --corner slow`` wrote at d7cec68. Every
+iterate of the run stayed inside the rails up to the failed step at 11.5953 us,
+3.5 ns after the last accepted point, where the on-time ramp crosses vref.
+In that one step the trip detector, its output inverter and the control
+block's gates behind it all switch. The first iterate put ``tend`` at 4.1 V,
+and the next ones put the control block's ``tepb`` at -13 V, then -1086 V and
++1623 V, and internal nodes of the transistors past 10 kV, until the solution
+was NaN. ngspice retries each shorter step from that iterate, so every retry
+fails and the run stops. The kit's transistors are compiled without limiting
+(the model source uses no ``$limit``), where SPICE's own MOSFET models bound
+the change of each gate voltage per iteration.
+
+The fix keeps a trip from sharing one long step with the logic behind it. The
+converter decks now carry a step guard: while ``pon`` or ``non`` is high, a
+behavioural source drives a 100 MHz sine onto a 1 pF capacitor of its own,
+whose truncation error holds the step under 0.61 ns through each charge and
+discharge phase, up to the trip that ends it. It reads ``pon`` and ``non``
+through voltage-controlled sources and loads no node of the circuit. The cost
+was measured on steady20 at typ, run side by side with and without it: 606 s
+and 41,093 accepted points without, 716 s and 50,159 with (18% more). Runs at
+3.3 V have not stopped with the present options, so the guard acts only where
+the supply is below 3 V.
+
+With the guard on every run, ``signoff sim crossings/converter.toml rising
+steady1 steady10 steady20 steady30 --corner slow --at vdd=2.5`` (five runs on
+five cores, extracted core) ran steady1, steady10, steady20 and steady30
+whole at the slow corner at 2.5 V, the first time any of them did since the
+core was extracted: 1088 s, 1045 s, 1614 s and 2248 s. Two looser settings
+were tried with the guard, to win back its cost, on steady20 at typ: ``trtol=7``
+stopped at 16.31 us and ``reltol=3e-4`` at 16.29 us, so the options stay.
+
+steady20's record at 2.5 V was 27 us, from before the load was switched on
+after the calibration. In the run above its window held 19 whole cycles at
+2.0 MHz after the first sleep zone at 17.1 us, where 3 are needed, so the
+record at 2.5 V is now 21 us, as at 3.3 V. It is the longest run of CI.
+
 Back-annotated core and CPU time
 --------------------------------
 
