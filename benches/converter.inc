@@ -69,8 +69,9 @@ ctrim0 trim0 0 5f
 * source drives a 100 MHz sine onto a 1 pF capacitor of its own, whose
 * truncation error holds each step under about 0.6 ns up to the trip that ends
 * the phase. It reads pon and non through voltage-controlled sources, which load
-* no node of the circuit. Only the runs below 3 V have stopped this way, so only
-* they carry the guard, which costs a run at 3.3 V about 18% more time points.
+* no node of the circuit. With the options below, only runs below 3 V have
+* stopped this way, so only they carry the guard, which would cost a run at
+* 3.3 V about 18% more time points.
 .param fguard=100meg guard_on={vdd < 3 ? 1 : 0}
 bguard_act guard_act 0 v = max(v(xdut.pon), v(xdut.non))
 bguard guard 0 v = {guard_on} * min(1, max(0, v(guard_act) - 0.8)) * sin({6.283185307*fguard} * time)
@@ -86,10 +87,11 @@ cguard guard 0 1p
 * A time point whose Newton iteration fails is never recovered here, because the
 * kit's transistors restart from the failed iterate, and the run then stops with
 * "timestep too small" at a comparator trip. These tolerances keep every edge
-* converging at 3.3 V, and some runs at 2.5 V on slow transistors still stop
-* (doc/failures.rst). The largest step is 10 ns because 20 ns stopped more
-* runs. ngspice replaces trtol by xtrtol where XSPICE devices are present, so
-* both are set.
+* converging at 3.3 V. Below 3 V, runs on slow transistors still stopped with
+* them until the step guard above was added (doc/failures.rst). Looser
+* tolerances stop runs at 3.3 V even with the guard. The largest step is 10 ns
+* because 20 ns stopped more runs. ngspice replaces trtol by xtrtol where XSPICE
+* devices are present, so both are set.
 .options method=gear reltol=1e-4 trtol=3 xtrtol=3 abstol=1e-10 vntol=1e-5
 .tran 0.1n {tstop} 0 10n uic
 
