@@ -370,6 +370,18 @@ after the calibration. In the run above its window held 19 whole cycles at
 2.0 MHz after the first sleep zone at 17.1 us, where 3 are needed, so the
 record at 2.5 V is now 21 us, as at 3.3 V. It is the longest run of CI.
 
+With the guard acting below 3 V only and that record, ``signoff sim
+crossings/converter.toml rising steady1 steady10 steady20 steady30 --corner
+slow -j 7`` at 07a023f ran every steady run whole and met every converter row
+it measured at the slow corner. Seven runs shared seven cores: steady1 1377 s
+(1076 s at 3.3 V), steady10 1331 s, steady20 1477 s (1095 s at 3.3 V) and
+steady30 2670 s. rising was stopped there to free a core. The same rising
+deck at 2.5 V, run earlier by ``signoff sim`` with the guard on every run,
+ran whole in 6214 s, but the figure failed: the output entered the 2% band
+40.07 us into the record (28.56 us after ``run`` rose) and the 44 us record
+held it for 3.93 us, where ``settle_time`` needs 5 us. The record at 2.5 V is
+now 46 us.
+
 Back-annotated core and CPU time
 --------------------------------
 

@@ -30,7 +30,7 @@ comparator, supply-independent delay units and blanking added.
 
 ## Results
 
-Two runs give the figures below, both on the same circuits.
+Three runs give the figures below, all on the same circuits.
 
 - The CI run is `.ci/run` on a clean clone at 57915ca, held to two cores
   with `taskset` and started with an empty HOME. `signoff run
@@ -43,10 +43,21 @@ Two runs give the figures below, both on the same circuits.
   seven cores, gave the same table in 19 minutes of wall time and 114.8 CPU
   minutes.
 - The converter run is `make corners JOBS=6` (`signoff run crossings/converter.toml
-  -j 6`) at 440742b, whose circuits and benches are those of the CI run,
-  made outside CI because its 21 converter runs take
-  321 CPU minutes. It ended in SIGNOFF FAIL on the runs that stop at the slow
-  corner, and met every row at typ and fast.
+  -j 6`) at 440742b, made outside CI because its 21 converter runs take
+  321 CPU minutes. It ended in SIGNOFF FAIL on the runs that stopped at the
+  slow corner at 2.5 V, and met every row at typ and fast. Its runs at 3.3 V
+  are the decks of today's tree but for the step guard's elements, which carry
+  no signal at 3.3 V.
+- The slow run is `signoff sim crossings/converter.toml rising steady1 steady10
+  steady20 steady30 --corner slow -j 7` at 07a023f, which added the step
+  guard below 3 V, outside CI. It met every converter row at the slow corner
+  that it measured, on seven runs sharing seven cores (1076 to 2670 s each).
+  rising was killed there to free a core; the same rising deck, run by
+  `signoff sim` at the slow corner at 2.5 V from the tree before the guard was
+  limited to supplies below 3 V (the same deck at 2.5 V), ran whole in 104 CPU
+  minutes, but its 44 us record ended 3.93 us after the output entered the 2%
+  band, 28.56 us after `run` rose, where the figure needs 5 us of hold. The
+  record at 2.5 V is now 46 us (141c79f).
 
 Every converter, calibration and block run simulates the zero comparator's
 matched core from its extracted layout (Magic, with wiring capacitance) and
@@ -57,30 +68,31 @@ of kind models.
 ### Converter
 
 CI runs steady20 at every corner, and with it the main function and the
-20 mA efficiency. The other converter benches run only in the converter run.
-At the slow corner (ss, 2.5 V, -20 C) every converter run stops in ngspice
-with "timestep too small": the four steady runs at 11.59 us, in the first
-pulse after `run` rises, and rising at 19.05 us. The rows they feed stay open
-in `signoff/pending`, and `doc/failures.rst` records the attempts. The
-efficiency rows are stated at 3.3 V, so their slow column comes from runs at
-ss, 3.3 V and -20 C, which end normally.
+20 mA efficiency. The other converter benches run outside CI. Their typ and
+fast columns come from the converter run at 440742b and their slow column
+from the slow run at 07a023f (both described above). The efficiency rows are
+stated at 3.3 V, so their slow column comes from runs at ss, 3.3 V and -20 C.
+Below 3 V the converter decks carry a step guard, part of the bench and not of
+the circuit, without which every run at the slow corner at 2.5 V stopped in
+ngspice with "timestep too small" (`doc/failures.rst`, "Newton iterates
+hundreds of volts outside the rails").
 
 | Row | Limit | typ | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
 | function_typ, deviation from 1.2 V at 20 mA | at most 2% | 0.157% | | | CI | met |
-| function, the same at every corner | at most 2% | 0.157% | stopped at 11.59 us | 0.160% | CI | open |
+| function, the same at every corner | at most 2% | 0.157% | 0.095% | 0.160% | CI | met |
 | efficiency_20ma_typ, 3.3 V | at least 80% | 87.9% | | | CI | met |
 | efficiency_20ma, 3.3 V | at least 72% | 87.9% | 85.9% | 88.0% | CI | met |
 | efficiency_20ma_stretch, 3.3 V | at least 85% | 87.9% | | | CI | met |
-| vout_mean_10ma | 1.176 to 1.224 V | 1.2007 V | stopped at 11.59 us | 1.2007 V | corners | open |
-| vout_mean_30ma | 1.176 to 1.224 V | 1.2003 V | stopped at 11.59 us | 1.2003 V | corners | open |
-| ripple_1ma | at most 20 mV | 2.64 mV | stopped at 11.59 us | 2.68 mV | corners | open |
-| ripple_30ma | at most 20 mV | 2.34 mV | stopped at 11.59 us | 2.37 mV | corners | open |
+| vout_mean_10ma | 1.176 to 1.224 V | 1.2007 V | 1.2002 V | 1.2007 V | corners, slow | open in CI |
+| vout_mean_30ma | 1.176 to 1.224 V | 1.2003 V | 1.2002 V | 1.2003 V | corners, slow | open in CI |
+| ripple_1ma | at most 20 mV | 2.64 mV | 1.69 mV | 2.68 mV | corners, slow | open in CI |
+| ripple_30ma | at most 20 mV | 2.34 mV | 2.19 mV | 2.37 mV | corners, slow | open in CI |
 | efficiency_1ma_typ, 3.3 V | at least 80% | 85.6% | | | corners | open in CI |
-| efficiency_1ma, 3.3 V | at least 72% | 85.6% | 83.8% | 85.7% | corners | open in CI |
+| efficiency_1ma, 3.3 V | at least 72% | 85.6% | 83.8% | 85.7% | corners, slow | open in CI |
 | controller_current at 1 mA | at most 30 uA | 16.3 uA | | | corners | open in CI |
-| startup, 10 mA from 1.0 V | at most 100 us | 17.8 us | stopped at 19.05 us | 19.2 us | corners | open |
-| ripple_1ma_stretch, ripple_30ma_stretch | at most 10 mV | 2.64 mV, 2.34 mV | stopped at 11.59 us | 2.68 mV, 2.37 mV | corners | stretch, not judged in CI |
+| startup, 10 mA from 1.0 V | at most 100 us | 17.8 us | 28.56 us, held 3.93 of 5 us | 19.2 us | corners, slow | open |
+| ripple_1ma_stretch, ripple_30ma_stretch | at most 10 mV | 2.64 mV, 2.34 mV | 1.69 mV, 2.19 mV | 2.68 mV, 2.37 mV | corners, slow | stretch, not judged in CI |
 
 "Open in CI" marks a row that the converter run met at every corner it
 judges but that CI cannot judge, because CI does not run its bench.
@@ -89,7 +101,12 @@ The start from 0 V runs outside CI too. `make start-from-zero` at 440742b
 (10 mA at the fast corner, extracted core, 117 CPU minutes) ended in SIGNOFF
 PASS. The inductor current peaked at 283.8 mA against the plan's 300 mA, never
 fell below -0.3 mA, and the output stayed within 2% of 1.2 V from 96.0 us
-after `run` rose, ending the record at 1.2013 V. The
+after `run` rose, ending the record at 1.2013 V. `make fault-mode-start` runs the same start with the zero comparator's
+output stuck low (design review S2), from a bench body that
+`benches/fault_mode_deck.py` generates from the converter bench and the top
+level; its rows ask for `cal_fault` high at the end, the same 300 mA bound and
+the output within 2% at the end. Its first run, at 07a023f, had not ended when
+this was written. The
 switching frequency at the typical corner is 50 kHz at 1 mA, 499 kHz at
 10 mA, 998 kHz at 20 mA and 1.50 MHz at 30 mA. At each NMOS turn-off 39 mA
 (typ), 49 mA (slow, 3.3 V) and 31 mA (fast) still flows, which the body diode
@@ -325,6 +342,7 @@ make logic      # the calibration logic's cocotb testbench and reset test in Ica
 make crossings  # the block benches at the four crossings, outside CI
 make drift-room # the zero comparator trimmed at 27 C and read at -20 C and 100 C, outside CI
 make start-from-zero  # the converter from 0 V at the fast corner, peak inductor current printed, outside CI
+make fault-mode-start # the same start with the zero comparator's output stuck low, outside CI
 make model      # the event-driven model at typ against one transistor run at 10 mA
 make layout     # draws the zero comparator's matched core into build/layout/zc_core.gds
 make cal        # make logic and make flow
