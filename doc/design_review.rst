@@ -109,16 +109,22 @@ the case stands in ``signoff/pending``.
      - A damping switch from sw to vout, on whenever no phase is active.
        Faults aimed at short block benches.
      - Row ``sleep_ring``. The ring is damped, but a steady converter run
-       still costs 11 to 18 CPU minutes and rising 46 to 48 (about 1,750
-       time points a pulse on the kit's compiled transistors), 321 minutes
-       for the 21 converter runs. CI runs steady20 at every corner, which
-       carries ``function`` and the 20 mA efficiency, and the model bench's
-       one 10 mA converter run at typical. The other 15 converter runs go
-       outside CI (``make corners``, ``crossings/converter.toml``) and their
-       locked rows stand in ``signoff/pending``. ``.ci/run`` prints the
-       budget of ``.ci/budget`` against the time each bench spent, the CPU
-       time summed over every simulation and the wall time: 108.8 CPU minutes and 56 minutes of wall time in the CI run at 57915ca held to two cores, of which steady20 took 52 minutes, and 19 minutes of wall time on seven cores at 3724d88.
-       ``doc/failures.rst`` records the attempts. Listed as ``cpu_time``.
+       still costs 11 to 18 CPU minutes at typ and fast and 22 to 45 at the
+       slow corner at 2.5 V, where a step guard in the bench keeps the runs
+       from stopping, and rising 46 to 48 at typ and fast and 104 at slow.
+       CI runs steady20 at every corner, which carries ``function`` and the
+       20 mA efficiency, and the model bench's one 10 mA converter run at
+       typical. The other 15 converter runs go outside CI (``make corners``,
+       ``crossings/converter.toml``, and ``signoff sim ... --corner slow``
+       for the slow corner) and their locked rows stand in
+       ``signoff/pending``. ``.ci/run`` prints the budget of ``.ci/budget``
+       against the time each bench spent, the CPU time summed over every
+       simulation and the wall time: 149.5 CPU minutes and 35.3 minutes of
+       wall time in the CI run at 90334c0 on six cores, of which steady20
+       took 82.3 minutes. The wall time is over the 30 minutes aimed at,
+       because the 22-minute slow run at 2.5 V starts after the calibration
+       samples. ``doc/failures.rst`` records the attempts. Listed as
+       ``cpu_time`` and ``ci_wall_time``.
    * - R9
      - The charge per pulse in the plan's table was wrong (23 nC at 3.3 V).
      - low

@@ -382,6 +382,16 @@ ran whole in 6214 s, but the figure failed: the output entered the 2% band
 held it for 3.93 us, where ``settle_time`` needs 5 us. The record at 2.5 V is
 now 46 us.
 
+In the CI run at 90334c0 (six cores, two more busy with runs outside CI)
+steady20 met ``function`` at every corner, 0.095% at the slow corner at 2.5 V,
+and its six runs took 82.3 CPU minutes, 22.2 of them at the slow corner at
+2.5 V. The whole run took 149.5 CPU minutes and 35.3 minutes of wall time.
+signoff queues runs in the order of the locked rows, so that run starts after
+the 90 calibration samples, 10.5 minutes in, and the wall time passes the 30
+minutes aimed at. Listing ``steady20`` ahead of the block benches in
+``signoff/ticos.toml`` did not change that order, so the list is back as it
+was.
+
 Back-annotated core and CPU time
 --------------------------------
 

@@ -32,32 +32,31 @@ comparator, supply-independent delay units and blanking added.
 
 Three runs give the figures below, all on the same circuits.
 
-- The CI run is `.ci/run` on a clean clone at 57915ca, held to two cores
-  with `taskset` and started with an empty HOME. `signoff run
-  signoff/ticos.toml` ended in SIGNOFF OPEN with 67 of 77 items met, every
-  failure listed in `signoff/pending`, and its three planted faults caught.
-  `signoff run signoff/zc.toml` ended in SIGNOFF PASS. The whole run took
-  56 minutes of wall time and 108.8 CPU minutes summed over every
-  simulation. The same run at 3724d88, which changed only documents, pending
-  reasons, a Makefile comment and the datasheet's generator and tests, on
-  seven cores, gave the same table in 19 minutes of wall time and 114.8 CPU
-  minutes.
+- The CI run is `.ci/run` on a clean clone at 90334c0, started with an empty
+  HOME on six of the machine's eight cores (`taskset`), while two runs
+  outside CI had the other two. `signoff run signoff/ticos.toml` ended in
+  SIGNOFF OPEN with 68 of 77 items met, every failure listed in
+  `signoff/pending`, and its three planted faults caught. `signoff run
+  signoff/zc.toml` ended in SIGNOFF PASS, and 204 unit tests passed. The
+  whole run took 35.3 minutes of wall time and 149.5 CPU minutes summed over
+  every simulation.
 - The converter run is `make corners JOBS=6` (`signoff run crossings/converter.toml
   -j 6`) at 440742b, made outside CI because its 21 converter runs take
   321 CPU minutes. It ended in SIGNOFF FAIL on the runs that stopped at the
   slow corner at 2.5 V, and met every row at typ and fast. Its runs at 3.3 V
-  are the decks of today's tree but for the step guard's elements, which carry
+  are the decks of the present tree but for the step guard's elements, which carry
   no signal at 3.3 V.
 - The slow run is `signoff sim crossings/converter.toml rising steady1 steady10
   steady20 steady30 --corner slow -j 7` at 07a023f, which added the step
   guard below 3 V, outside CI. It met every converter row at the slow corner
   that it measured, on seven runs sharing seven cores (1076 to 2670 s each).
-  rising was killed there to free a core; the same rising deck, run by
+  rising was stopped there to free a core; the same rising deck, run by
   `signoff sim` at the slow corner at 2.5 V from the tree before the guard was
   limited to supplies below 3 V (the same deck at 2.5 V), ran whole in 104 CPU
   minutes, but its 44 us record ended 3.93 us after the output entered the 2%
   band, 28.56 us after `run` rose, where the figure needs 5 us of hold. The
-  record at 2.5 V is now 46 us (141c79f).
+  record at 2.5 V is now 46 us (141c79f); a run of rising with it was
+  stopped unfinished to free the machine for CI.
 
 Every converter, calibration and block run simulates the zero comparator's
 matched core from its extracted layout (Magic, with wiring capacitance) and
@@ -172,14 +171,21 @@ fringe estimate on extracted devices (`pre_layout=0`), and at the slow corner,
 where the switch's gate drive is lowest, that outweighs the wiring.
 
 CI prints the time of every ngspice run, its budget by bench (`.ci/budget`,
-171 minutes planned) against what each bench spent, and the CPU time summed
-over every simulation. In the CI run above the sum was 108.8 minutes against
-the 180 allowed, and the wall time 56 minutes on two cores. steady20's six
-runs took 52 minutes of it (9 to 13 minutes each, and 1.3 minutes for the
-slow run that stops), the cal bench's 90 samples 26 minutes, and the model
-bench 4.4 minutes. The other converter benches take 11 to 18 CPU minutes a
-steady run and 46 to 48 minutes for rising, which is why they run outside CI
-(`cpu_time` in `signoff/pending`, and `doc/failures.rst` for the attempts).
+177 minutes planned) against what each bench spent, and the CPU time summed
+over every simulation. In the CI run above the sum was 149.5 minutes against
+the 180 allowed. steady20's six runs took 82.3 minutes of it: 11 minutes each
+at typ and fast (signoff runs the typ and fast decks twice, once for the
+rows at the corner's own supply and once for the rows stated at 3.3 V, which
+is the same supply), 15.7 minutes at slow and 3.3 V, and 22.2 minutes at slow
+and 2.5 V with the step guard. The cal bench's 90 samples took 31.4 minutes
+and the model bench 5.5. The wall time was 35.3 minutes, over the 30 minutes
+CI aims at: signoff queues runs in the order of the locked rows, so the slow
+run at 2.5 V, the longest, starts only after the 90 calibration samples,
+10.5 minutes into that run (`ci_wall_time` in `signoff/pending`). The other
+converter benches take 11 to 18 CPU minutes a steady run at typ and fast, 22
+to 45 at the slow corner at 2.5 V, and 46 to 48 minutes for rising at typ and
+fast and 104 at slow, which is why they run outside CI (`cpu_time` in
+`signoff/pending`, and `doc/failures.rst` for the attempts).
 
 The block benches were also run once at four crossings that the locked corners
 leave out: ss at 3.3 V and -20 C, ff at 2.5 V and 100 C, and each process with
