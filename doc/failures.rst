@@ -385,9 +385,13 @@ now 46 us.
 In the CI run at 90334c0 (six cores, two more busy with runs outside CI)
 steady20 met ``function`` at every corner, 0.095% at the slow corner at 2.5 V,
 and its six runs took 82.3 CPU minutes, 22.2 of them at the slow corner at
-2.5 V. The whole run took 149.5 CPU minutes and 35.3 minutes of wall time.
-signoff queues runs in the order of the locked rows, so that run starts after
-the 90 calibration samples, 10.5 minutes in, and the wall time passes the 30
+2.5 V. The whole run took 149.5 CPU minutes and 35.3 minutes of wall time. At
+237e924 on seven cores the same table took 182.2 CPU minutes (steady20 105.7,
+28.0 at 2.5 V) and 39.7 minutes: with one more job at a time the runs slow
+each other down through shared memory, and CPU time counts that. signoff
+queues runs in the order of the locked rows, so the slow run at 2.5 V starts
+after the 90 calibration samples, 8.7 to 10.5 minutes in, and the wall time
+passes the 30
 minutes aimed at. Listing ``steady20`` ahead of the block benches in
 ``signoff/ticos.toml`` did not change that order, so the list is back as it
 was.

@@ -32,14 +32,18 @@ comparator, supply-independent delay units and blanking added.
 
 Three runs give the figures below, all on the same circuits.
 
-- The CI run is `.ci/run` on a clean clone at 90334c0, started with an empty
-  HOME on six of the machine's eight cores (`taskset`), while two runs
-  outside CI had the other two. `signoff run signoff/ticos.toml` ended in
-  SIGNOFF OPEN with 68 of 77 items met, every failure listed in
+- The CI run is `.ci/run` on a clean clone at 237e924, started with an empty
+  HOME on seven of the machine's eight cores (`taskset`), while the
+  fault-mode run below had the eighth. `signoff run signoff/ticos.toml` ended
+  in SIGNOFF OPEN with 68 of 77 items met, every failure listed in
   `signoff/pending`, and its three planted faults caught. `signoff run
   signoff/zc.toml` ended in SIGNOFF PASS, and 204 unit tests passed. The
-  whole run took 35.3 minutes of wall time and 149.5 CPU minutes summed over
-  every simulation.
+  whole run took 39.7 minutes of wall time and 182.2 CPU minutes summed over
+  every simulation. The run before it, at 90334c0 (the same circuits,
+  benches and rows; the next commit changed documents, pending reasons and
+  the order of two includes back), gave the same table on six cores, with
+  two runs outside CI on the other two, in 35.3 minutes and 149.5 CPU
+  minutes.
 - The converter run is `make corners JOBS=6` (`signoff run crossings/converter.toml
   -j 6`) at 440742b, made outside CI because its 21 converter runs take
   321 CPU minutes. It ended in SIGNOFF FAIL on the runs that stopped at the
@@ -104,8 +108,9 @@ after `run` rose, ending the record at 1.2013 V. `make fault-mode-start` runs th
 output stuck low (design review S2), from a bench body that
 `benches/fault_mode_deck.py` generates from the converter bench and the top
 level; its rows ask for `cal_fault` high at the end, the same 300 mA bound and
-the output within 2% at the end. Its first run, at 07a023f, had not ended when
-this was written. The
+the output within 2% at the end. Its first run, at 07a023f, had not ended
+after 174 CPU minutes, where the start from 0 V took 117, when these results
+were written, so its rows have no figure yet. The
 switching frequency at the typical corner is 50 kHz at 1 mA, 499 kHz at
 10 mA, 998 kHz at 20 mA and 1.50 MHz at 30 mA. At each NMOS turn-off 39 mA
 (typ), 49 mA (slow, 3.3 V) and 31 mA (fast) still flows, which the body diode
@@ -172,20 +177,22 @@ where the switch's gate drive is lowest, that outweighs the wiring.
 
 CI prints the time of every ngspice run, its budget by bench (`.ci/budget`,
 177 minutes planned) against what each bench spent, and the CPU time summed
-over every simulation. In the CI run above the sum was 149.5 minutes against
-the 180 allowed. steady20's six runs took 82.3 minutes of it: 11 minutes each
-at typ and fast (signoff runs the typ and fast decks twice, once for the
-rows at the corner's own supply and once for the rows stated at 3.3 V, which
-is the same supply), 15.7 minutes at slow and 3.3 V, and 22.2 minutes at slow
-and 2.5 V with the step guard. The cal bench's 90 samples took 31.4 minutes
-and the model bench 5.5. The wall time was 35.3 minutes, over the 30 minutes
-CI aims at: signoff queues runs in the order of the locked rows, so the slow
-run at 2.5 V, the longest, starts only after the 90 calibration samples,
-10.5 minutes into that run (`ci_wall_time` in `signoff/pending`). The other
-converter benches take 11 to 18 CPU minutes a steady run at typ and fast, 22
-to 45 at the slow corner at 2.5 V, and 46 to 48 minutes for rising at typ and
-fast and 104 at slow, which is why they run outside CI (`cpu_time` in
-`signoff/pending`, and `doc/failures.rst` for the attempts).
+over every simulation. In the CI run above the sum was 182.2 minutes, over
+the 180 allowed, where the run at 90334c0 with one job fewer at a time took
+149.5: the runs slow each other down through the memory they share, and the
+CPU time counts that. steady20's six runs took 105.7 minutes: 14 to 15
+minutes each at typ and fast (signoff runs the typ and fast decks twice, once
+for the rows at the corner's own supply and once for the rows stated at
+3.3 V, which is the same supply), 19.5 minutes at slow and 3.3 V, and 28.0
+minutes at slow and 2.5 V with the step guard. The cal bench's 90 samples took
+35.1 minutes and the model bench 6.9. The wall time was 39.7 minutes, over the
+30 minutes CI aims at: signoff queues runs in the order of the locked rows, so
+the slow run at 2.5 V, the longest, starts only after the 90 calibration
+samples, 8.7 minutes into that run (`ci_wall_time` and `cpu_time` in
+`signoff/pending`). The other converter benches take 11 to 18 CPU minutes a
+steady run at typ and fast, 22 to 45 at the slow corner at 2.5 V, and 46 to
+48 minutes for rising at typ and fast and 104 at slow, which is why they run
+outside CI (`doc/failures.rst` for the attempts).
 
 The block benches were also run once at four crossings that the locked corners
 leave out: ss at 3.3 V and -20 C, ff at 2.5 V and 100 C, and each process with
