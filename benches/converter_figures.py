@@ -115,8 +115,9 @@ def falling_edges(time, signal, level):
     return rising_edges(time, -signal, -level)
 
 
-def logic_level(data):
-    return 0.5 * float(np.median(data["vavdd"]))
+def logic_level(data, supply="vavdd"):
+    """Half the median of the supply a logic signal swings to."""
+    return 0.5 * float(np.median(data[supply]))
 
 
 def run_start(data):
@@ -234,8 +235,7 @@ def start_figures(data):
     figures["il_peak_ma"] = 1e3 * float(data["il"].max())
     figures["il_min_ma"] = 1e3 * float(data["il"].min())
     figures["vout_end_v"] = float(data["vout"][-1])
-    high = 0.5 * float(np.median(data["vvddl"]))
-    figures["cal_fault_end"] = 1.0 if data["fault"][-1] > high else 0.0
+    figures["cal_fault_end"] = 1.0 if data["fault"][-1] > logic_level(data, "vvddl") else 0.0
     return figures
 
 
