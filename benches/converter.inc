@@ -82,7 +82,9 @@ cguard guard 0 1p
 * supplies, reference and bias ramp up from 0 V, and only the filter is charged.
 * Reset is released once the supplies have settled.
 .param tramp=1u trelease=2u tload=12u
-.ic v(vcap)={vstart} v(vout)={vstart} v(sw)={vstart} v(sw_l)={vstart} v(lmid)={vstart}
+* sw_l is left off the .ic: only vil and lout touch it, so it has no diagonal
+* element, and KLU reports an .ic there as "out of memory". vil holds it at sw.
+.ic v(vcap)={vstart} v(vout)={vstart} v(sw)={vstart} v(lmid)={vstart}
 
 * A time point whose Newton iteration fails is never recovered here, because the
 * kit's transistors restart from the failed iterate, and the run then stops with
@@ -92,7 +94,7 @@ cguard guard 0 1p
 * tolerances stop runs at 3.3 V even with the guard. The largest step is 10 ns
 * because 20 ns stopped more runs. ngspice replaces trtol by xtrtol where XSPICE
 * devices are present, so both are set.
-.options method=gear reltol=1e-4 trtol=3 xtrtol=3 abstol=1e-10 vntol=1e-5
+.options method=gear reltol=1e-4 trtol=3 xtrtol=3 abstol=1e-10 vntol=1e-5 klu
 .tran 0.1n {tstop} 0 10n uic
 
 * The record holds three whole cycles after the first sleep zone. At 2.5 V a
