@@ -157,6 +157,21 @@ def cycle_window(data):
     return float(starts[0]), float(starts[-1]), int(starts.size - 1)
 
 
+def run_counts(data):
+    """When run rose, when the first sleep zone began, and the charge starts
+    over the whole record, for sizing records and for the cost of a run."""
+    time = data["time"]
+    level = logic_level(data)
+    start_run = run_start(data)
+    releases = falling_edges(time, data["eout"], level)
+    releases = releases[releases > start_run]
+    counts = {"run_us": 1e6 * start_run,
+              "pulses": int(rising_edges(time, data["startp"], level).size)}
+    if releases.size:
+        counts["first_sleep_us"] = 1e6 * float(releases[0])
+    return counts
+
+
 def clip(data, t0, t1):
     """Samples inside [t0, t1], with both ends interpolated in."""
     time = data["time"]
@@ -209,7 +224,7 @@ def steady_figures(data):
         "nmos_off_ma": 1e3 * float(il_off.min()),
         "nmos_off_max_ma": 1e3 * float(il_off.max()),
         "window_us": 1e6 * span,
-    }
+    } | run_counts(data)
 
 
 def settle_time(data, hold=5e-6):
@@ -239,7 +254,12 @@ def start_figures(data):
     return figures
 
 
-MODES = {"steady": steady_figures, "rising": settle_time, "start": start_figures}
+def rising_figures(data):
+    require(data, ("time", "vout", "run", "vavdd", "eout", "startp"))
+    return settle_time(data) | run_counts(data)
+
+
+MODES = {"steady": steady_figures, "rising": rising_figures, "start": start_figures}
 
 
 def main(argv):

@@ -304,3 +304,33 @@ def test_main_prints_figures(tmp_path, capsys, monkeypatch):
     os.replace(source, tmp_path / "converter.raw")
     assert figures.main(["converter_figures.py", "steady"]) == 1
     assert "vectors missing" in capsys.readouterr().err
+
+
+def test_run_counts_known_answers():
+    data, starts = synthetic(cycles=8)
+    result = figures.steady_figures(data)
+    assert result["pulses"] == starts.size
+    assert result["run_us"] == pytest.approx(1.0, abs=2e-3)
+    assert result["first_sleep_us"] == pytest.approx(2.0, abs=2e-3)
+
+
+def test_pulses_count_every_start_of_the_record():
+    data, starts = synthetic(cycles=8)
+    extra = starts[0] - 1.2e-6
+    data["startp"] = data["startp"] + pulse_train(data["time"], [extra], 100e-9, 3.3)
+    assert figures.steady_figures(data)["pulses"] == starts.size + 1
+
+
+def test_rising_without_sleep_zone_has_no_first_sleep():
+    data, _ = synthetic(cycles=8)
+    data["eout"] = np.where(data["time"] >= 1e-6, 3.3, 0.0)
+    result = figures.rising_figures(data)
+    assert "first_sleep_us" not in result
+    assert result["pulses"] == 9
+
+
+def test_rising_needs_the_charge_starts():
+    data, _ = synthetic(cycles=8)
+    del data["startp"]
+    with pytest.raises(figures.MeasureError):
+        figures.rising_figures(data)
