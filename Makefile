@@ -13,14 +13,12 @@ all: cosim
 include rtl/rtl.mk
 
 typ: cosim layout
-	$(SIGNOFF) sim crossings/converter.toml $(CONVERTER_BENCHES) --corner typ
+	$(SIGNOFF) sim signoff/ticos.toml $(CONVERTER_BENCHES) --corner typ -j $(JOBS)
 
-# The converter benches at the three corners, judged against the converter
-# rows, kept out of CI (about 500 CPU minutes). The table is printed even when
-# a row fails, and the verdict is the exit status.
+# The converter benches at every corner that their rows name, figures
+# printed, as CI runs them but without the rest of the sign-off.
 corners: cosim layout
-	@status=0; $(SIGNOFF) run crossings/converter.toml -j $(JOBS) -v || status=$$?; \
-	  cat build/signoff/converter/spec/table.md || status=1; exit $$status
+	$(SIGNOFF) sim signoff/ticos.toml $(CONVERTER_BENCHES) -j $(JOBS)
 
 mc: cosim layout
 	$(SIGNOFF) sim signoff/ticos.toml cal --samples 30
@@ -91,11 +89,11 @@ flow-png: $(FLOW_GDS) flow/render.py
 # The datasheet from finished runs, with a label naming each run. It needs
 # matplotlib, which CI does not install.
 SIGNOFF_RUN ?= build/signoff/ticos
-CONVERTER_RUN ?= build/signoff/converter
+CONVERTER_RUN ?= $(SIGNOFF_RUN)
 MODEL_RUN ?= $(SIGNOFF_RUN)/spec/model/typ
 RISING_RUN ?= $(CONVERTER_RUN)
 SIGNOFF_RUN_LABEL ?= signoff run signoff/ticos.toml
-CONVERTER_RUN_LABEL ?= make corners (crossings/converter.toml)
+CONVERTER_RUN_LABEL ?= $(SIGNOFF_RUN_LABEL)
 MODEL_RUN_LABEL ?= the model bench of the signoff run
 RISING_RUN_LABEL ?= the rising bench of the converter run
 DRIFT_ROOM_RUN ?= build/signoff/zc_drift_room
