@@ -89,21 +89,15 @@ flow-png: $(FLOW_GDS) flow/render.py
 # The datasheet from finished runs, with a label naming each run. It needs
 # matplotlib, which CI does not install.
 SIGNOFF_RUN ?= build/signoff/ticos
-CONVERTER_RUN ?= $(SIGNOFF_RUN)
 MODEL_RUN ?= $(SIGNOFF_RUN)/spec/model/typ
-RISING_RUN ?= $(CONVERTER_RUN)
 SIGNOFF_RUN_LABEL ?= signoff run signoff/ticos.toml
-CONVERTER_RUN_LABEL ?= $(SIGNOFF_RUN_LABEL)
 MODEL_RUN_LABEL ?= the model bench of the signoff run
-RISING_RUN_LABEL ?= the rising bench of the converter run
 DRIFT_ROOM_RUN ?= build/signoff/zc_drift_room
 DRIFT_ROOM_RUN_LABEL ?= make drift-room (crossings/zc_drift_room.toml)
 
 datasheet:
-	$(PYTHON) datasheet/build.py --signoff $(SIGNOFF_RUN) --converter $(CONVERTER_RUN) \
-	  --model $(MODEL_RUN) --rising $(RISING_RUN) \
-	  --signoff-label "$(SIGNOFF_RUN_LABEL)" --converter-label "$(CONVERTER_RUN_LABEL)" \
-	  --model-label "$(MODEL_RUN_LABEL)" --rising-label "$(RISING_RUN_LABEL)" \
+	$(PYTHON) datasheet/build.py --signoff $(SIGNOFF_RUN) --model $(MODEL_RUN) \
+	  --signoff-label "$(SIGNOFF_RUN_LABEL)" --model-label "$(MODEL_RUN_LABEL)" \
 	  --drift-room $(DRIFT_ROOM_RUN) --drift-room-label "$(DRIFT_ROOM_RUN_LABEL)"
 
 pytest:

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes doc/datasheet.rst and its plots from a sign-off run, a converter run and the model bench."""
+"""Writes doc/datasheet.rst and its plots from a sign-off run and its model bench."""
 
 import argparse
 import math
@@ -261,6 +261,18 @@ def corner_label(folder):
     return f"{corner} {vdd} V" if vdd else corner
 
 
+def converter_benches(path):
+    """Names of the converter benches in their configuration."""
+    try:
+        benches = tomllib.loads(read_text(path)).get("bench", [])
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from error
+    names = {bench.get("name") for bench in benches} - {None}
+    if not names:
+        raise DatasheetError(f"{path}: no converter bench")
+    return names
+
+
 def converter_row(row, converter_spec, table):
     """A converter row from its runs' post.log, every corner found, judged only by signoff's table."""
     bench, name = row["figure"].split(".")
@@ -489,10 +501,9 @@ def section(title, mark="-"):
 
 def build(args):
     signoff_spec = Path(args.signoff) / "spec"
-    converter_spec = Path(args.converter) / "spec"
-    rising_spec = Path(args.rising) / "spec"
+    converter_spec = rising_spec = signoff_spec
     room_spec = Path(args.drift_room) / "spec"
-    for folder in (converter_spec, rising_spec, room_spec):
+    for folder in (signoff_spec, room_spec):
         if not folder.is_dir():
             raise DatasheetError(f"{folder}: no such run folder")
     out_rst = Path(args.rst)
@@ -505,11 +516,8 @@ def build(args):
 
     rows = spec_rows(ROOT / "signoff" / "ticos.toml")
     table = name_table(read_table(read_text(signoff_spec / "table.md")), rows)
-    converter_names = {row["name"] for row in spec_rows(ROOT / "crossings" / "converter.toml")}
-    converter_table = {}
-    if (converter_spec / "table.md").is_file():
-        converter_table = name_table(read_table(read_text(converter_spec / "table.md")),
-                                     spec_rows(ROOT / "crossings" / "converter.toml"))
+    benches = converter_benches(ROOT / "signoff" / "include" / "converter.toml")
+    converter_names = {row["name"] for row in rows if row["figure"].split(".")[0] in benches}
     ports, port_rules = read_ports(read_text(ROOT / "README.md"))
     limits = tomllib.loads(read_text(ROOT / "signoff" / "ticos.limits.toml"))
     params, model_log = model_parameters(args.model)
@@ -528,9 +536,7 @@ def build(args):
              "judged by ``signoff``, and this page only collects them.", ""]
     text += list_table(["Run", "Folder", "What it is"], [
         ["sign-off", f"``{args.signoff}``", args.signoff_label],
-        ["converter", f"``{args.converter}``", args.converter_label],
         ["model bench", f"``{args.model}``", args.model_label],
-        ["rising", f"``{args.rising}``", args.rising_label],
         ["drift-room", f"``{args.drift_room}``", args.drift_room_label],
     ], widths=[15, 35, 50])
 
@@ -560,10 +566,8 @@ def build(args):
     text += list_table(["Corner", "Process", "Rail", "vddl", "Temperature", "Passives"], corner_rows)
 
     text += section("Specification")
-    text += ["Each row gives its worst figure and where it fell. The converter rows list the figure "
-             "at every corner their run holds. They come from the sign-off run where CI runs their "
-             "bench (steady20), and from the converter run, which CI does not make, for the other "
-             "benches. The other rows come from the sign-off run. Its configuration is of kind models, "
+    text += ["Each row gives its worst figure and where it fell, from the sign-off run. The converter "
+             "rows list the figure at every corner the run holds. The configuration is of kind models, "
              "so signoff calls each of its runs schematic, and the View column says where the zero "
              "comparator's core was simulated from its extraction.", ""]
     spec_table = []
@@ -575,18 +579,11 @@ def build(args):
         limit = limit_text(row) + (f" {row['unit']}" if row.get("unit") else "")
         name = f"``{row['name']}``" + (" (stretch)" if row.get("stretch") else "")
         if row["name"] in converter_names:
-            # CI runs steady20, so its rows are read from the sign-off run.
-            signed = table.get(row["name"])
-            if signed and signed["Worst"]:
-                spec, judged, source = signoff_spec, table, "sign-off run, "
-            else:
-                spec = rising_spec if row["figure"].startswith("rising.") else converter_spec
-                judged, source = converter_table, "converter run, "
-            values, gaps, status = converter_row(row, spec, judged)
+            values, gaps, status = converter_row(row, signoff_spec, table)
             figure_text = ", ".join(values) if values else "none"
             where = "; ".join(gaps) if gaps else "as listed"
-            view = view_of(row["figure"], spec) if values else ""
-            spec_table.append([name, limit, figure_text, where, view, source + status])
+            view = view_of(row["figure"], signoff_spec) if values else ""
+            spec_table.append([name, limit, figure_text, where, view, status])
             continue
         entry = table.get(row["name"])
         bench, figure_name = row["figure"].split(".")
@@ -625,13 +622,13 @@ def build(args):
                                        {corner["name"]: corner["vdd"] for corner in limits["corner"]})
     if any(curves.values()):
         plot_efficiency(curves, plots / "efficiency.png")
-        caption = ("Efficiency against load at 3.3 V, converter run, transistors with the zero "
+        caption = ("Efficiency against load at 3.3 V, sign-off run, transistors with the zero "
                    "comparator core extracted.")
         if missing:
             caption += " Not in the run, so not plotted: " + "; ".join(missing) + "."
         text += image("datasheet/efficiency.png", caption)
     else:
-        text += ["The converter run holds no efficiency figure at 3.3 V, so there is no efficiency plot.", ""]
+        text += ["The sign-off run holds no efficiency figure at 3.3 V, so there is no efficiency plot.", ""]
 
     cycle_folder = next((converter_spec / "steady10" / name for name in ("typ", "typ_vdd_3.3")
                          if (converter_spec / "steady10" / name / "converter.raw").is_file()), None)
@@ -644,11 +641,11 @@ def build(args):
         plot_cycle(part, start, plots / "ripple_10ma.png")
         text += image("datasheet/ripple_10ma.png",
                       f"Output and inductor current over one sleep-zone cycle at 10 mA, typ, 3.3 V, "
-                      f"converter run (``{cycle_folder.relative_to(converter_spec)}``), transistors with "
+                      f"sign-off run (``{cycle_folder.relative_to(converter_spec)}``), transistors with "
                       f"the zero comparator core extracted. This cycle has {ripple:.2f} mV of ripple "
                       f"and lasts {1e3 / frequency:.2f} us.")
     else:
-        text += ["The converter run holds no 10 mA record at typ, so there is no ripple plot.", ""]
+        text += ["The sign-off run holds no 10 mA record at typ, so there is no ripple plot.", ""]
 
     time, current, output = model_start(params)
     plot_start(time, current, output, "Start from 0 V at 10 mA, model, typ", plots / "start_model.png")
@@ -674,11 +671,11 @@ def build(args):
         plot_start(data["time"], data["il"], data["vout"], "Start from 1.0 V at 10 mA, transistors, typ",
                    plots / "start_rising.png")
         text += image("datasheet/start_rising.png",
-                      f"Start from 1.0 V at 10 mA, typ, rising run, transistors with the zero comparator "
+                      f"Start from 1.0 V at 10 mA, typ, rising bench of the sign-off run, transistors with the zero comparator "
                       f"core extracted. The output stayed within 2% of 1.2 V from {settle['settle_us']:.1f} us "
                       f"after the end of the calibration.")
     else:
-        text += ["The rising run holds no finished record at typ (no post.log beside a converter.raw), "
+        text += ["The sign-off run holds no finished rising record at typ (no post.log beside a converter.raw), "
                  "so the start from 1.0 V on transistors is not plotted.", ""]
 
     time, _, output, worst, level = model_step(params)
@@ -711,18 +708,14 @@ def build(args):
 def main(argv):
     parser = argparse.ArgumentParser(description=STAMP)
     parser.add_argument("--signoff", required=True)
-    parser.add_argument("--converter", required=True)
     parser.add_argument("--model", required=True)
-    parser.add_argument("--rising", required=True)
     parser.add_argument("--signoff-label", required=True)
-    parser.add_argument("--converter-label", required=True)
     parser.add_argument("--model-label", required=True)
-    parser.add_argument("--rising-label", required=True)
     parser.add_argument("--drift-room", required=True)
     parser.add_argument("--drift-room-label", required=True)
     parser.add_argument("--rst", default=str(ROOT / "doc" / "datasheet.rst"))
     args = parser.parse_args(argv)
-    for name in ("signoff_label", "converter_label", "model_label", "rising_label", "drift_room_label"):
+    for name in ("signoff_label", "model_label", "drift_room_label"):
         if not getattr(args, name).strip():
             parser.error(f"--{name.replace('_', '-')} is empty")
     try:

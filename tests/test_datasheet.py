@@ -128,6 +128,25 @@ def test_efficiency_without_its_figure():
         build.efficiency_curve(CASES / "converter_no_efficiency" / "spec")
 
 
+def test_converter_benches_known():
+    assert build.converter_benches(CASES / "converter_benches.toml") == {"steady10", "rising"}
+
+
+def test_converter_benches_garbled():
+    with pytest.raises(build.DatasheetError, match="converter_garbled"):
+        build.converter_benches(CASES / "converter_garbled.toml")
+
+
+def test_converter_benches_none():
+    with pytest.raises(build.DatasheetError, match="no converter bench"):
+        build.converter_benches(CASES / "converter_none.toml")
+
+
+def test_converter_benches_missing():
+    with pytest.raises(build.DatasheetError, match="cannot read"):
+        build.converter_benches(CASES / "no_such_config.toml")
+
+
 def test_converter_row_lists_every_corner():
     row = {"name": "vout_mean_10ma", "figure": "steady10.vout_mean_v", "unit": "V"}
     values, gaps, status = build.converter_row(row, CONVERTER, {})
