@@ -572,3 +572,15 @@ as the pair units. In a trial copy with units of the pair's length and the
 same W/L, the step grew 1.45 times instead of 2.5 times, close to the ratio of
 absolute temperatures, so the longer units are the cause. This is open, and
 ``zc_drift_hot`` stands in ``signoff/pending``.
+
+KLU and the inductor's node
+---------------------------
+
+ngspice's KLU mode stopped the converter deck before its first step with "out
+of memory". The deck set an initial condition on ``sw_l``, the node between
+the current probe ``vil`` and the inductor. Only those two elements touch it,
+both through their branch rows, so the node has no diagonal element, and KLU
+cannot add one for the ``.ic``. The node is now left off the ``.ic`` line,
+because ``vil`` holds it at ``sw``. With KLU the figures of steady10 matched the
+Sparse run to 3 uV, 0.0001 points of efficiency and 0.002% of frequency, and
+the run's time fell 4 to 13%, because factorisation and solve roughly halve.
