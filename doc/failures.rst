@@ -572,3 +572,55 @@ as the pair units. In a trial copy with units of the pair's length and the
 same W/L, the step grew 1.45 times instead of 2.5 times, close to the ratio of
 absolute temperatures, so the longer units are the cause. This is open, and
 ``zc_drift_hot`` stands in ``signoff/pending``.
+
+Calibration clock at 4 MHz
+--------------------------
+
+A 4 MHz calibration clock would cut the calibration from about 9.2 us to
+2.3 us, and with it the sag of the output and the recovery pulses that follow.
+The logic changes the trim on a rising edge and samples ``zout`` on the next
+falling edge, so at 4 MHz the zero comparator must decide within 125 ns. Row
+``zc_decide`` holds it to that with half an LSB of overdrive. ``zc_block``
+steps ``sel`` from the switch node at 1.2 V onto vcal, and the trim from code
+15 to 16 and back, with vcal halfway between the two trip points. It takes the
+last crossing of ``zout`` before the next step, because the trim fingers kick
+the folded cascode as they switch.
+
+The row fails at every corner (``signoff sim``, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Overdrive
+     - onto vcal
+     - 15 to 16
+     - 16 to 15
+   * - typ
+     - 0.43 mV
+     - 24 ns
+     - 274 ns
+     - 29 ns
+   * - slow
+     - 0.39 mV
+     - 41 ns
+     - 277 ns
+     - 36 ns
+   * - fast
+     - 0.60 mV
+     - 29 ns
+     - 139 ns
+     - 34 ns
+
+The step up to code 16 is the slow one. The four trim level inverters whose
+outputs rise take their high level from the comparator's 1 uA bias line
+(``ib``), which droops by about 0.27 V and needs some 300 ns to recover. The
+tail current follows it, and ``zout`` rises, falls and rises again before it
+settles. The search itself never crosses the carry at half an LSB, but the
+check above the found code does at 1 to 2 LSB. In a trial copy of the bench at
+the slow corner, the step from 14 to 17 took 129 ns at 1.5 LSB and 143 ns at
+1 LSB, and single-bit steps between 16 and 17 took 34 and 45 ns. The clock
+therefore stays at 1 MHz, where the comparator has 500 ns, and ``zc_decide``
+stands in ``signoff/pending``. A level of their own for the trim level
+inverters, one diode below avdd as the bias line is, would be the first thing
+to try.
