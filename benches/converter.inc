@@ -97,9 +97,10 @@ cguard guard 0 1p
 .options method=gear reltol=1e-4 trtol=3 xtrtol=3 abstol=1e-10 vntol=1e-5 klu
 .tran 0.1n {tstop} 0 10n uic
 
-* The record holds three whole cycles after the first sleep zone. At 2.5 V a
-* pulse carries about half the charge it carries at 3.3 V, so the recovery to
-* the first sleep zone takes longer and the record is tstop_low.
+* Each record ends about one cycle after the third whole cycle that follows
+* the first sleep zone (converter_figures.py needs three). Runs below 3 V take
+* tstop_low, because a pulse there carries about half the charge, so the first
+* sleep zone comes later and the cycles are shorter.
 .csparam vdd_run={vdd}
 .csparam tstop_high={tstop}
 .csparam tstop_low={tstop_low}

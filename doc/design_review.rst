@@ -178,3 +178,55 @@ the case stands in ``signoff/pending``.
        threshold that does not drift, or a retrim in the sleep zones, is
        needed, and neither is started. A trim at 27 C holds inside the window
        at both ends (R7).
+
+Review of the landed design
+---------------------------
+
+Once the specification was first built, the landed tree was read again, this
+time as a designer reads a circuit at a design review, and the worst cases
+were run on the whole converter at the typical corner. The first five and D7
+are not built yet and stand in ``signoff/pending`` under the names given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Without the bias current the search raises ``cal_fault`` and still
+       releases ``run``, and an unbiased converter never ends a charge (vout
+       3.09 V and rising at 25 us in the review run).
+     - high
+     - R3 amended: ``run`` stays low without bias, and a maximum on-time
+       that does not depend on it.
+     - Not built (``no_bias_start``). The rows ``cal_run_no_ibias`` still
+       ask for ``run`` high.
+   * - D2
+     - The fault-mode discharge is a fixed slot, so from 0 V the current
+       ratchets up as in R2.
+     - high
+     - A discharge that ends near zero current.
+     - Not built (``fault_mode_discharge``, ``fault_mode_start``).
+   * - D3
+     - At each PMOS turn-off sw falls to -1.50 V and ng to -0.42 V, so the
+       power PMOS sees 4.1 V from gate to drain.
+     - high
+     - Hold ng at ground and keep every hv device within its gate voltage
+       maximum.
+     - Not built (``sw_undershoot``).
+   * - D4
+     - The logic's bridges drive the shifters from a parameter, so a run
+       with vddl missing (S1) shows nothing.
+     - medium
+     - The kit's standard cells on the vddl node between the bridges and
+       the shifters.
+     - Not built (``vddl_missing``).
+   * - D5
+     - The trim DAC's rows run without mismatch.
+     - medium
+     - ``zc_trim`` with 30 fixed-seed samples at slow and fast.
+     - Not built (``trim_mismatch``).
