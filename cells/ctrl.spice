@@ -174,5 +174,58 @@ cw_damp damp vss 20f
 cw_killb killb vss 2f
 cw_nonb nonb vss 2f
 cw_discharge_set discharge_set vss 5f
+* input inverters, 10 to 30 um of Metal1 to their gates
+cw_runb runb vss 1f
+cw_faultb faultb vss 3f
+cw_tepb tepb vss 3f
+cw_selb selb vss 3f
+* set and reset nets, 20 to 50 um of Metal1 to the latches
+cw_peakb peakb vss 3f
+cw_discharge_set_b discharge_set_b vss 5f
+cw_charge_reset charge_reset vss 3f
+cw_charge_set charge_set vss 3f
+cw_sa sa vss 3f
+cw_sb sb vss 3f
+cw_zerob zerob vss 3f
+cw_faultendb faultendb vss 3f
+cw_discharge_reset discharge_reset vss 3f
+* damping chain, 20 to 30 um of Metal1 a stage
+cw_late1 late1 vss 3f
+cw_late2 late2 vss 3f
+cw_late3 late3 vss 3f
+cw_discharge_late discharge_late vss 3f
+cw_dampb dampb vss 3f
+* phase start and wake nets, 20 to 30 um of Metal1
+cw_startp_b startp_b vss 2f
+cw_startn_b startn_b vss 2f
+cw_wakeb_er wakeb_er vss 3f
+cw_wakepb wakepb vss 3f
+* stack nodes, shared diffusion and a few um of Metal1
+cw_nd_peak_x nd_peak_x vss 1f
+cw_nd_sn_x nd_sn_x vss 1f
+cw_nd_rp_x nd_rp_x vss 1f
+cw_nr_p_x nr_p_x vss 1f
+cw_nr_pb_x nr_pb_x vss 1f
+cw_nd_sa_x nd_sa_x vss 1f
+cw_nd_sa_y nd_sa_y vss 1f
+cw_nd_sb_x nd_sb_x vss 1f
+cw_nr_sp_x nr_sp_x vss 1f
+cw_nd_zero_x nd_zero_x vss 1f
+cw_nd_zero_y nd_zero_y vss 1f
+cw_nd_fault_x nd_fault_x vss 1f
+cw_nd_rn_x nd_rn_x vss 1f
+cw_nd_rn_y nd_rn_y vss 1f
+cw_nr_n_x nr_n_x vss 1f
+cw_nr_nb_x nr_nb_x vss 1f
+cw_oai_kill_x oai_kill_x vss 1f
+cw_oai_kill_y oai_kill_y vss 1f
+cw_nd_non_x nd_non_x vss 1f
+cw_late4_x late4_x vss 1f
+cw_nd_damp_y nd_damp_y vss 1f
+cw_nr_pon_x nr_pon_x vss 1f
+cw_nd_wk_x nd_wk_x vss 1f
+cw_nd_wakep_x nd_wakep_x vss 1f
+cw_nd_wakep_y nd_wakep_y vss 1f
+cw_nd_wakez_x nd_wakez_x vss 1f
 
 .ends ctrl

@@ -90,5 +90,12 @@ cw_p3 p3 vss 10f
 cw_na na vss 2f
 cw_n1 n1 vss 2f
 cw_n2 n2 vss 10f
+* delay nets, 20 um of Metal1 beside their load capacitors
+cw_ngd1 ngd1 vss 2f
+cw_pgd1 pgd1 vss 2f
+cw_pgd2 pgd2 vss 2f
+* stack nodes
+cw_pa_x pa_x vss 1f
+cw_na_x na_x vss 1f
 
 .ends driver

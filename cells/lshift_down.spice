@@ -12,6 +12,6 @@ xlon out inb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2
 xlop out inb vddl vddl sg13_hv_pmos w=4u l=0.4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u      $ hv PMOS has only 1.08 V of gate drive at ss, -20 C
 
 * wire loads
-cw_inb inb vss 1f  $ short local net
+cw_inb inb vss 3f  $ 30 um of Metal1 across the spacing between the avdd and vddl n-wells
 
 .ends lshift_down

@@ -62,4 +62,14 @@ cw_fb fb vss 5f ; fold node
 cw_o1 o1 vss 3f ; local
 cw_x x vss 2f ; local
 cw_ib ib vss 5f ; bias line
+cw_nb nb vss 5f ; bias line, 50 um of Metal2 to the tail and the cascode feed
+cw_pcas pcas vss 3f ; cascode bias, 30 um of Metal1
+cw_ya ya vss 2f ; load diode, 20 um of Metal1
+cw_wb wb vss 5f ; wake line, 50 um of Metal1 to five switch gates
+cw_nnb nnb vss 1f ; between a source and its wake switch
+cw_nfa nfa vss 1f ; between a source and its wake switch
+cw_nfb nfb vss 1f ; between a source and its wake switch
+cw_nx nx vss 1f ; between a source and its wake switch
+cw_x1 x1 vss 2f ; buffer, 20 um of Metal1
+cw_x2 x2 vss 3f ; buffer, 30 um of Metal1 to the 2x stage
 .ends pc

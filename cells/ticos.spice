@@ -77,4 +77,20 @@ cw_itn itn vss 10f
 * The sense lines to the comparators run beside the power stage.
 cw_swsense sw vss 50f
 cw_voutsense vout vss 30f
+* Reference, calibration level and logic pins, 100 um of Metal2 from the pads.
+cw_vref vref vss 10f
+cw_vcal vcal vss 10f
+cw_clk clk vss 10f
+cw_rst_n rst_n vss 10f
+cw_done done vss 10f
+* vddl nets between the logic and its shifters, 100 to 200 um of Metal2
+cw_zout_l zout_l vss 20f
+cw_run_l run vss 10f
+cw_sel_l sel vss 10f
+cw_fault_l cal_fault vss 10f
+cw_trim4 trim4 vss 10f
+cw_trim3 trim3 vss 10f
+cw_trim2 trim2 vss 10f
+cw_trim1 trim1 vss 10f
+cw_trim0 trim0 vss 10f
 .ends ticos

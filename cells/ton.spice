@@ -40,6 +40,9 @@ cw_ramp_blank ramp_blank vss 3f
 * on-time trip detector
 * long PMOS tail, a few uA, on only with start high. It takes no current from ib.
 xtail_end tail_end startb avdd avdd sg13_hv_pmos w=0.6u l=5u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+* Holds the tail at vss while start is low. Left floating, the tail idled near 1 V, and the
+* channel charge of the long tail device pulled it to -1.1 V as start rose.
+xkeep_end tail_end startb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * PMOS pair keeps 0.5 V across the tail at 2.5 V with a 1.2 V input
 xin_end dn_end ramp_end tail_end avdd sg13_hv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * reference side, matched to the ramp side
@@ -56,10 +59,12 @@ xcs_end c_end o1_end vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4
 xcsl_end c_end startb avdd avdd sg13_hv_pmos w=0.6u l=5u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 * presets c_end high while start is low
 xrst2_end c_end start avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-* local net
-cw_o1_end o1_end vss 2f
-* local net
-cw_c_end c_end vss 2f
+* local nets, 20 to 50 um of Metal1
+cw_tail_end tail_end vss 3f
+cw_dn_end dn_end vss 2f
+cw_o1_end o1_end vss 3f
+cw_c_end c_end vss 5f
+cw_src_end src_end vss 1f
 
 * tend output
 xtend_n tend c_end vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -69,6 +74,8 @@ xtend_p tend c_end avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=0.6p ps=4.
 * blanking trip detector
 * long PMOS tail as in the on-time detector
 xtail_blank tail_blank startb avdd avdd sg13_hv_pmos w=0.6u l=5u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+* tail keeper, as in the on-time detector
+xkeep_blank tail_blank startb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * pair as in the on-time detector
 xin_blank dn_blank ramp_blank tail_blank avdd sg13_hv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * reference side
@@ -85,10 +92,12 @@ xcs_blank c_blank o1_blank vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6
 xcsl_blank c_blank startb avdd avdd sg13_hv_pmos w=0.6u l=5u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 * second stage preset
 xrst2_blank c_blank start avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-* local net
-cw_o1_blank o1_blank vss 2f
-* local net
-cw_c_blank c_blank vss 2f
+* local nets, as in the on-time detector
+cw_tail_blank tail_blank vss 3f
+cw_dn_blank dn_blank vss 2f
+cw_o1_blank o1_blank vss 3f
+cw_c_blank c_blank vss 5f
+cw_src_blank src_blank vss 1f
 
 * tblank output
 xtblank_n tblank c_blank vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u

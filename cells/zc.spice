@@ -70,4 +70,22 @@ cw_o1 o1 vss 3f ; local
 cw_x x vss 2f ; local
 cw_ib ib vss 10f ; bias line
 cw_nb nb vss 5f ; bias line
+cw_ncas ncas vss 3f ; cascode bias, 30 um of Metal1
+cw_ya ya vss 2f ; load diode, 20 um of Metal1
+cw_wb wb vss 5f ; wake line, 50 um of Metal1 to three switch gates
+cw_ntail ntail vss 1f ; between the tail and its wake switch
+cw_nnfd nnfd vss 1f ; between a feed and its wake switch
+cw_ncfd ncfd vss 1f ; between a feed and its wake switch
+cw_x1 x1 vss 2f ; buffer, 20 um of Metal1
+cw_x2 x2 vss 3f ; buffer, 30 um of Metal1 to the 2x stage
+* select and trim levels into the core, 30 to 50 um of Metal2
+cw_sela sela vss 3f
+cw_selb selb vss 3f
+cw_selx selx vss 5f
+cw_hb hb vss 3f
+cw_t4b t4b vss 3f
+cw_t3b t3b vss 3f
+cw_t2b t2b vss 3f
+cw_t1b t1b vss 3f
+cw_t0b t0b vss 3f
 .ends zc

@@ -637,3 +637,86 @@ holds the decision to half the period of the clock in use, so a faster clock
 must first bring it under its own half period. A level of their own for the
 trim level inverters, one diode below avdd as the bias line is, would be the
 first thing to try (``calibration_clock`` in ``signoff/pending``).
+
+Wire loads and the trip comparators' tails
+------------------------------------------
+
+Many nets of the converter's schematic cells had no wire load, and some of
+them swung far outside their rails in a pulse: the on-time units' trip
+comparator tails (``tail_end``, ``tail_blank``) floated while ``start`` was
+low and the channel charge of their long tail devices pulled them to about
+-1 V as ``start`` rose, the 2 fF nodes behind them slewed at 30 V/ns, and
+``zout_l``, the down shifter's input and the control block's stack nodes
+overshot their rails. Every net of ctrl, driver, ec, pc, zc, ton,
+lshift_down and the top level without a load now has one, with its length
+and layer beside it (1 fF for a stack node, 2 to 5 fF for 20 to 50 um of
+Metal1 inside a cell, 10 to 20 fF for 100 to 200 um of Metal2 between
+blocks), and each trip comparator's tail has an NMOS keeper that holds it at
+vss while ``start`` is low. The peak comparator's tail rises up to 0.5 V
+above avdd when sw overshoots pvdd at the NMOS turn-off: it is the common
+source of the sw-side gates and follows them one threshold down, within a
+diode drop of the rail, so it was left. A copy of the steady10 deck at typ,
+cut at 14.5 us and saving these nodes, showed them after ``run`` rose
+(11.5 to 14.5 us, the recovery pulses): the trip comparators' tails -0.23 to
+3.47 V, where they had reached -0.96 V, ``zout_l`` -0.16 to 1.31 V (it had
+swung -0.41 to 1.61 V), the control block's ``nd_peak_x`` down to -0.40 V
+and its damping chain up to 3.74 V, and the peak comparator's tail up to
+3.82 V, each within 0.7 V of its rails. Every block row was met again at
+typ, slow and fast with the loads (``signoff sim`` of the block, calibration
+and model benches, extracted core); ``zc_decide`` at the slow corner moved
+from 277 to 283 ns.
+
+The loads do not make a pulse cheaper. One steady10 run at typ and one at
+the slow corner at 2.5 V, before (the tree with KLU) and after the loads,
+gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Record
+     - Pulses
+     - Accepted points
+     - Rejected
+     - Accepted points a pulse
+     - Newton iterations an accepted point
+   * - typ, before
+     - 25 us
+     - 17
+     - 37,529
+     - 29.7%
+     - 2,208
+     - 4.54
+   * - typ, after
+     - 24.5 us
+     - 17
+     - 37,733
+     - 29.4%
+     - 2,220
+     - 4.49
+   * - slow, 2.5 V, before
+     - 25 us
+     - 33
+     - 74,800
+     - 30.5%
+     - 2,267
+     - 4.43
+   * - slow, 2.5 V, after
+     - 21.5 us
+     - 30
+     - 65,872
+     - 30.4%
+     - 2,196
+     - 4.39
+
+Points a pulse are the record's accepted points over its pulses, calibration
+and sleep zones included. The figures of the runs matched to 0.01 mV of
+ripple and 0.02 points of efficiency. The step is held by the power stage's
+own edges (sw and the gates slew at some volts a nanosecond into about 6 pF),
+not by the nodes that the loads calm, so the cost stays where it was. The
+slow run's points fell with its shorter record, not with the loads.
+
+The step guard below 3 V stays. The stop it prevents (a Newton iterate that
+diverges, at a time that moves with the order of the netlist) would take
+three whole slow runs without it to rule out, at about 20 CPU minutes each,
+and none was made (``step_guard`` in ``signoff/pending``).
