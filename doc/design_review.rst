@@ -184,8 +184,9 @@ Review of the landed design
 
 Once the specification was first built, the landed tree was read again, this
 time as a designer reads a circuit at a design review, and the worst cases
-were run on the whole converter at the typical corner. The first five and D7
-are not built yet and stand in ``signoff/pending`` under the names given.
+were run on the whole converter at the typical corner. D1 to D5 are not
+built yet and D7 only in part, and they stand in ``signoff/pending`` under
+the names given.
 
 .. list-table::
    :header-rows: 1
@@ -230,3 +231,35 @@ are not built yet and stand in ``signoff/pending`` under the names given.
      - medium
      - ``zc_trim`` with 30 fixed-seed samples at slow and fast.
      - Not built (``trim_mismatch``).
+   * - D6
+     - Nets of the converter's cells had no wire load, and some left their
+       rails: the on-time units' trip comparator tails floated and reached
+       -0.96 V, ``zout_l`` swung from -0.41 to 1.61 V on the 1.2 V domain.
+     - medium
+     - An estimated load with its length and layer on every net, and a
+       keeper on each trip comparator's tail.
+     - Every block bench at typ, slow and fast and steady10 at typ and slow
+       with the loads (``doc/failures.rst``, "Wire loads and the trip
+       comparators' tails"), then the CI run. A probe copy of steady10 at typ
+       put every one of those nodes within 0.7 V of its rails.
+   * - D7
+     - The calibration holds the power stage off for 9.2 us after a reset
+       release, so a release under load lets vout sag (1.177 V at 20 mA in
+       the review run), and at 30 mA it would leave the 2% band.
+     - medium
+     - A faster calibration clock, which first needs the zero comparator
+       to decide within its half period.
+     - Row ``zc_decide`` (at most 500 ns, half the 1 MHz clock in use) on
+       ``zc_block`` at every corner: 283 ns at slow, so the clock stays at
+       1 MHz. Not built: no reset bench under 30 mA (``reset_under_load``,
+       ``calibration_clock``).
+   * - D8
+     - Seven binding converter rows and ``startup`` were judged only outside
+       CI, so a change that missed them could still land.
+     - high
+     - Every converter bench back in ``signoff/ticos.toml`` at each corner
+       its rows name, on cheaper runs (KLU, shorter records, no duplicate
+       runs at typ and fast).
+     - The CI run in the README, which judges every converter row; its CPU
+       time stays over the 200 minutes CI aims at (``cpu_time``,
+       ``ci_wall_time``).

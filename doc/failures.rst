@@ -661,7 +661,9 @@ cut at 14.5 us and saving these nodes, showed them after ``run`` rose
 3.47 V, where they had reached -0.96 V, ``zout_l`` -0.16 to 1.31 V (it had
 swung -0.41 to 1.61 V), the control block's ``nd_peak_x`` down to -0.40 V
 and its damping chain up to 3.74 V, and the peak comparator's tail up to
-3.82 V, each within 0.7 V of its rails. Every block row was met again at
+3.82 V, each within 0.7 V of its rails. The same copy at the slow corner at
+2.5 V kept them within 0.5 V of theirs (tails -0.31 to 2.65 V, ``zout_l``
+-0.12 to 1.16 V). Every block row was met again at
 typ, slow and fast with the loads (``signoff sim`` of the block, calibration
 and model benches, extracted core); ``zc_decide`` at the slow corner moved
 from 277 to 283 ns.
