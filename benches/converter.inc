@@ -65,15 +65,22 @@ ctrim0 trim0 0 5f
 * comparator trip and the control logic behind it in one go can drive the
 * Newton iterates hundreds of volts outside the rails, and ngspice retries each
 * shorter step from that failed iterate, so the run stops (doc/failures.rst).
-* While a charge or discharge phase is on (pon or non high), a behavioural
-* source drives a 100 MHz sine onto a 1 pF capacitor of its own, whose
-* truncation error holds each step under about 0.6 ns up to the trip that ends
-* the phase. It reads pon and non through voltage-controlled sources, which load
-* no node of the circuit. With the options below, only runs below 3 V have
-* stopped this way, so only they carry the guard, which would cost a run at
-* 3.3 V about 18% more time points.
+* The stops of this kind that were traced came where an on-time unit's ramp
+* crosses vref. While a charge or discharge phase is on (pon or non high) and
+* the ramp of its on-time unit is above about 0.83 V, about the last 25 ns
+* before that trip, a behavioural source drives a 100 MHz sine onto a 1 pF
+* capacitor of its own, whose truncation error holds each step under about
+* 0.6 ns through the trip. It reads pon, non and the ramps through
+* voltage-controlled sources, which load no node of the circuit. A guard over
+* the whole of each phase cost about 5% more time points at the slow corner
+* than this one, with the same figures (doc/failures.rst). With the options
+* below, only runs below 3 V have stopped this way, so only they carry the
+* guard.
 .param fguard=100meg guard_on={vdd < 3 ? 1 : 0}
-bguard_act guard_act 0 v = max(v(xdut.pon), v(xdut.non))
+* pon and non swing to avdd; each is weighted by its ramp, 0 below 0.8 V and 1
+* above 0.9 V, so the guard starts once the product passes 0.8 V.
+bguard_act guard_act 0 v = max(v(xdut.pon) * min(1, max(0, 10 * (v(xdut.xtonp.ramp_end) - 0.8))),
++ v(xdut.non) * min(1, max(0, 10 * (v(xdut.xtonn.ramp_end) - 0.8))))
 bguard guard 0 v = {guard_on} * min(1, max(0, v(guard_act) - 0.8)) * sin({6.283185307*fguard} * time)
 cguard guard 0 1p
 

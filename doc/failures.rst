@@ -722,3 +722,44 @@ The step guard below 3 V stays. The stop it prevents (a Newton iterate that
 diverges, at a time that moves with the order of the netlist) would take
 three whole slow runs without it to rule out, at about 20 CPU minutes each,
 and none was made (``step_guard`` in ``signoff/pending``).
+
+Step guard keyed to the on-time trips
+-------------------------------------
+
+The step guard held every step under 0.6 ns through the whole of each charge
+and discharge phase below 3 V. Three whole runs at the slow corner at 2.5 V
+without it (the deck at 9ff057b with the guard's elements deleted, ``signoff
+sim signoff/ticos.toml steady10 steady20 steady30 --corner slow -j 3``, three
+runs beside the CI run's rising runs) all stopped with "timestep too small":
+steady10 at 19.51 us, steady20 at 17.73 us and steady30 at 19.84 us, each
+about 86 ns into a charge pulse, where the on-time unit's ramp crosses vref,
+the same place as the stop traced in "Newton iterates hundreds of volts
+outside the rails". So the guard stays, and it now acts only near that trip:
+while ``pon`` or ``non`` is high and the ramp of its on-time unit is above
+about 0.83 V, the last 25 ns or so of the phase. The same three runs with the
+keyed guard (``signoff sim``, the deck of the next commit but for comments)
+ran whole with the figures of the CI run at 9ff057b to 0.003 mV of ripple and
+0.006 points of efficiency:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run, slow, 2.5 V
+     - Accepted points, whole phases
+     - Accepted points, keyed
+     - Fewer
+   * - steady10
+     - 65,872
+     - 62,748
+     - 4.7%
+   * - steady20
+     - 75,249
+     - 71,780
+     - 4.6%
+   * - steady30
+     - 95,694
+     - 91,205
+     - 4.7%
+
+The whole-phase counts are those of the CI run at 9ff057b. The points that
+remain sit on the power stage's own edges, which the guard never set.
