@@ -108,25 +108,13 @@ the case stands in ``signoff/pending``.
      - medium
      - A damping switch from sw to vout, on whenever no phase is active.
        Faults aimed at short block benches.
-     - Row ``sleep_ring``. The ring is damped, but a steady converter run
-       still costs 11 to 18 CPU minutes at typ and fast and 22 to 45 at the
-       slow corner at 2.5 V, where a step guard in the bench keeps the runs
-       from stopping, and rising 46 to 48 at typ and fast and 104 at slow.
-       CI runs steady20 at every corner, which carries ``function`` and the
-       20 mA efficiency, and the model bench's one 10 mA converter run at
-       typical. The other 15 converter runs go outside CI (``make corners``,
-       ``crossings/converter.toml``, and ``signoff sim ... --corner slow``
-       for the slow corner) and their locked rows stand in
-       ``signoff/pending``. ``.ci/run`` prints the budget of ``.ci/budget``
-       against the time each bench spent, the CPU time summed over every
-       simulation and the wall time: 182.2 CPU minutes and 39.7 minutes of
-       wall time in the CI run at 237e924 on seven cores, of which steady20
-       took 105.7 minutes, and 149.5 and 35.3 on six cores at 90334c0. Both
-       are over the 30 minutes aimed at, and the first over the 180 CPU
-       minutes, because the 22- to 28-minute slow run at 2.5 V starts after
-       the calibration samples and the runs slow each other down through
-       shared memory. ``doc/failures.rst`` records the attempts. Listed as
-       ``cpu_time`` and ``ci_wall_time``.
+     - Row ``sleep_ring``. The ring is damped. Every converter bench runs in
+       CI at each corner its rows name (D8), and ``.ci/run`` prints the
+       budget of ``.ci/budget`` against the time each bench spent, the CPU
+       time summed over every simulation and the wall time: 395.7 CPU
+       minutes and 116 minutes of wall time in the CI run at 8e2c857 on
+       eight cores, over the 200 CPU minutes and 60 minutes aimed at
+       (``cpu_time``, ``ci_wall_time``).
    * - R9
      - The charge per pulse in the plan's table was wrong (23 nC at 3.3 V).
      - low
@@ -259,7 +247,8 @@ the names given.
      - high
      - Every converter bench back in ``signoff/ticos.toml`` at each corner
        its rows name, on cheaper runs (KLU, shorter records, no duplicate
-       runs at typ and fast).
-     - The CI run in the README, which judges every converter row; its CPU
-       time stays over the 200 minutes CI aims at (``cpu_time``,
-       ``ci_wall_time``).
+       runs at typ and fast, a step guard keyed to the on-time trips).
+     - The CI run at 8e2c857 in the README, which judges every converter row at
+       typ, slow and fast and meets each. Its 395.7 CPU minutes and 116
+       minutes of wall time stay over the 200 and 60 aimed at
+       (``cpu_time``, ``ci_wall_time``).

@@ -737,7 +737,7 @@ the same place as the stop traced in "Newton iterates hundreds of volts
 outside the rails". So the guard stays, and it now acts only near that trip:
 while ``pon`` or ``non`` is high and the ramp of its on-time unit is above
 about 0.83 V, the last 25 ns or so of the phase. The same three runs with the
-keyed guard (``signoff sim``, the deck of the next commit but for comments)
+keyed guard (``signoff sim``, the deck of 8e2c857 but for comments)
 ran whole with the figures of the CI run at 9ff057b to 0.003 mV of ripple and
 0.006 points of efficiency:
 
@@ -762,4 +762,264 @@ ran whole with the figures of the CI run at 9ff057b to 0.003 mV of ripple and
      - 4.7%
 
 The whole-phase counts are those of the CI run at 9ff057b. The points that
-remain sit on the power stage's own edges, which the guard never set.
+remain sit on the power stage's own edges, which the guard never set. In the
+CI run at 8e2c857 every run at the slow corner at 2.5 V ran whole with the
+keyed guard, rising's 201 pulses among them (381,607 accepted points, where
+the guard over whole phases took 401,162).
+
+Every converter bench back in CI
+--------------------------------
+
+steady1, steady10, steady20, steady30 and rising run in CI again at typ, slow
+and fast, with steady1 and steady20 once more at the slow corner at 3.3 V for
+the efficiency rows. The levers tried, each on copies of the converter decks
+run by ``signoff sim``, one thread a run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What it gave
+   * - KLU, with ``sw_l`` off the ``.ic`` line ("KLU and the inductor's node")
+     - 4 to 13% less time a run, the same figures
+   * - No duplicate runs: steady1 and steady20 once at typ and fast, where the
+       efficiency rows now hold at the corner's own 3.3 V
+     - four runs fewer, about 40 CPU minutes
+   * - steady10 records from its charge starts (24.5 us at typ, 21.5 us at the
+       slow corner at 2.5 V)
+     - 2% of the points at typ and 14% at the slow corner at 2.5 V
+   * - A calibration clock of 4 MHz ("Calibration clock at 4 MHz")
+     - not adopted: the zero comparator decides in 283 ns at the slow corner
+       with the wire loads, where 4 MHz leaves it 125 ns
+   * - Wire loads on every net and keepers on the trip comparators' tails
+       ("Wire loads and the trip comparators' tails")
+     - the same points a pulse
+   * - ngspice options
+     - none that helps: ``itl4`` below 100 is raised to 100, ``num_threads=2``
+       cuts a run's wall time 1.43 times for 48% more CPU, and looser
+       tolerances stop the runs ("Converter runs that stop at the slow corner")
+   * - Every steady record from the charge starts of the CI run at 0554e3f:
+       one cycle after the third whole cycle past the first sleep zone
+     - 9 to 38% of the points at the slow corner at 2.5 V, 10% for steady30
+       at typ (the table below)
+   * - A step guard keyed to the on-time trips ("Step guard keyed to the
+       on-time trips")
+     - 4.7% of the points at the slow corner at 2.5 V
+
+The records that followed the CI run at 0554e3f (``signoff sim`` of each deck
+at the slow corner, and at typ for steady30; the figures and the charge starts
+of the window were those of the longer runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Record before
+     - Record now
+     - Accepted points before
+     - Accepted points now
+   * - steady1, slow, 2.5 V
+     - 125 us
+     - 80 us
+     - 83,585
+     - 69,488
+   * - steady20, slow, 2.5 V
+     - 21 us
+     - 19.5 us
+     - 82,568
+     - 75,249
+   * - steady30, slow, 2.5 V
+     - 31 us
+     - 21.3 us
+     - 154,986
+     - 95,694
+   * - steady30, typ
+     - 20 us
+     - 18.6 us
+     - 46,358
+     - 41,795
+
+steady1's record at 3.3 V grew from 125 to 131 us, because its third whole
+cycle past the first sleep zone ended later than the old record at typ and
+fast, and steady20's at 3.3 V fell from 21 to 20 us.
+
+The CI run at 8e2c857 (``.ci/run`` on a clean clone, all eight cores, the
+last run of the CI at 9ff057b beside it for its first 40 minutes) judged
+every converter row at every corner and met each. Its converter runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Record
+     - Pulses
+     - Accepted points
+     - Points a pulse
+     - Iterations a point
+     - Minutes
+   * - steady1
+     - typ
+     - 131.0 us
+     - 17
+     - 48,530
+     - 2,855
+     - 3.95
+     - 10.5
+   * - steady1
+     - slow
+     - 80.0 us
+     - 28
+     - 66,520
+     - 2,376
+     - 4.22
+     - 16.0
+   * - steady1
+     - slow_vdd_3.3
+     - 131.0 us
+     - 23
+     - 60,557
+     - 2,633
+     - 4.12
+     - 14.8
+   * - steady1
+     - fast
+     - 131.0 us
+     - 17
+     - 46,233
+     - 2,720
+     - 3.88
+     - 10.5
+   * - steady10
+     - typ
+     - 24.7 us
+     - 17
+     - 37,753
+     - 2,221
+     - 4.49
+     - 9.6
+   * - steady10
+     - slow
+     - 21.5 us
+     - 30
+     - 62,748
+     - 2,092
+     - 4.44
+     - 16.0
+   * - steady10
+     - fast
+     - 24.7 us
+     - 18
+     - 35,519
+     - 1,973
+     - 4.44
+     - 8.7
+   * - steady20
+     - typ
+     - 20.0 us
+     - 18
+     - 39,113
+     - 2,173
+     - 4.53
+     - 10.5
+   * - steady20
+     - slow
+     - 19.5 us
+     - 34
+     - 71,780
+     - 2,111
+     - 4.46
+     - 17.8
+   * - steady20
+     - slow_vdd_3.3
+     - 20.0 us
+     - 25
+     - 52,720
+     - 2,109
+     - 4.60
+     - 14.1
+   * - steady20
+     - fast
+     - 20.0 us
+     - 19
+     - 38,351
+     - 2,018
+     - 4.50
+     - 10.2
+   * - steady30
+     - typ
+     - 18.6 us
+     - 20
+     - 41,794
+     - 2,090
+     - 4.55
+     - 10.6
+   * - steady30
+     - slow
+     - 21.3 us
+     - 45
+     - 91,205
+     - 2,027
+     - 4.48
+     - 23.4
+   * - steady30
+     - fast
+     - 18.6 us
+     - 21
+     - 40,031
+     - 1,906
+     - 4.51
+     - 9.9
+   * - rising
+     - typ
+     - 40.0 us
+     - 93
+     - 172,108
+     - 1,851
+     - 4.65
+     - 40.3
+   * - rising
+     - slow
+     - 46.0 us
+     - 201
+     - 381,607
+     - 1,899
+     - 4.53
+     - 89.1
+   * - rising
+     - fast
+     - 40.0 us
+     - 98
+     - 167,539
+     - 1,710
+     - 4.62
+     - 39.9
+
+Minutes are ngspice's analysis time of each run, which counts elapsed time
+and is about its CPU time when the run has a core to itself; up to nine runs
+shared the eight cores in the first 40 minutes. Pulses are the charge starts
+over the whole record. Points a pulse, calibration and sleep zones included,
+are 1,700 to 2,900 (steady1, with its long sleep zones, is highest), with
+about 4.5 Newton iterations an accepted point, as before the levers: the
+points sit on the power stage's own edges, which none of the levers moved.
+Only fewer and shorter runs, and the keyed guard, cut the time.
+
+The 17 converter runs' analysis times add up to 352.0 minutes, 169.3 of them
+in rising's three, and the CPU time summed over every simulation was 395.7
+minutes (the analysis times of every run add up to 421.3, more than the CPU
+time, because runs waited for a core at the start). The rising run at the
+slow corner at 2.5 V, 201 back-to-back pulses from the 1.0 V precharge, took
+89.1 minutes, with other runs beside it for its first 42 minutes and alone
+for the last 48. It started 25 minutes in, because signoff queues runs in the
+order of the locked rows, and it decides the wall time of 116 minutes. Its
+pulses took 381,607 accepted points, where the CI at 9ff057b, with the guard
+over whole phases, took 401,162 (4.9% more). That CI took 435.2 CPU minutes
+and 124 minutes of wall time, with rising at the slow corner at 96.5 minutes
+and up to four runs of other work beside it in its last hour.
+
+Both stay over what CI aims at, 200 CPU minutes and 60 minutes on eight cores
+(``cpu_time`` and ``ci_wall_time`` in ``signoff/pending``). CI has not been
+run held to two cores: 395.7 CPU minutes need at least 198 minutes of wall
+time there, over the 120 allowed. A 4 MHz calibration clock would cut each
+steady run's calibration and recovery but not rising's pulses, which the
+charge of the filter from 1.0 V sets.

@@ -30,37 +30,28 @@ comparator, supply-independent delay units and blanking added.
 
 ## Results
 
-Three runs give the figures below, all on the same circuits.
+The figures below come from one CI run and, where named, from two runs outside
+CI, all on the same circuits.
 
-- The CI run is `.ci/run` on a clean clone at 237e924, started with an empty
-  HOME on seven of the machine's eight cores (`taskset`), while the
-  fault-mode run below had the eighth. `signoff run signoff/ticos.toml` ended
-  in SIGNOFF OPEN with 68 of 77 items met, every failure listed in
-  `signoff/pending`, and its three planted faults caught. `signoff run
-  signoff/zc.toml` ended in SIGNOFF PASS, and 204 unit tests passed. The
-  whole run took 39.7 minutes of wall time and 182.2 CPU minutes summed over
-  every simulation. The run before it, at 90334c0 (the same circuits,
-  benches and rows; the next commit changed documents, pending reasons and
-  the order of two includes back), gave the same table on six cores, with
-  two runs outside CI on the other two, in 35.3 minutes and 149.5 CPU
-  minutes.
-- The converter run is `make corners JOBS=6` (`signoff run crossings/converter.toml
-  -j 6`) at 440742b, made outside CI because its 21 converter runs take
-  321 CPU minutes. It ended in SIGNOFF FAIL on the runs that stopped at the
-  slow corner at 2.5 V, and met every row at typ and fast. Its runs at 3.3 V
-  are the decks of the present tree but for the step guard's elements, which carry
-  no signal at 3.3 V.
-- The slow run is `signoff sim crossings/converter.toml rising steady1 steady10
-  steady20 steady30 --corner slow -j 7` at 07a023f, which added the step
-  guard below 3 V, outside CI. It met every converter row at the slow corner
-  that it measured, on seven runs sharing seven cores (1076 to 2670 s each).
-  rising was stopped there to free a core; the same rising deck, run by
-  `signoff sim` at the slow corner at 2.5 V from the tree before the guard was
-  limited to supplies below 3 V (the same deck at 2.5 V), ran whole in 104 CPU
-  minutes, but its 44 us record ended 3.93 us after the output entered the 2%
-  band, 28.56 us after `run` rose, where the figure needs 5 us of hold. The
-  record at 2.5 V is now 46 us (141c79f); a run of rising with it was
-  stopped unfinished to free the machine for CI.
+- The CI run is `.ci/run` on a clean clone at 8e2c857, started with an
+  empty HOME on all eight cores, with the last run of the CI at 9ff057b
+  beside it for its first 40 minutes. `signoff run signoff/ticos.toml` ended
+  in SIGNOFF OPEN with 79 of 80 spec items met, the one failure
+  (`zc_drift_hot`) listed in `signoff/pending`, and its three planted faults
+  caught. `signoff run signoff/zc.toml` ended in SIGNOFF PASS, and 212 unit
+  tests passed. The whole run took 116 minutes of wall time and 395.7 CPU
+  minutes summed over every simulation, over the 60 minutes and 200 CPU
+  minutes CI aims at (`ci_wall_time` and `cpu_time` in `signoff/pending`).
+  The same CI at 9ff057b, before the step guard was keyed to the on-time
+  trips, met the same 79 items in 124 minutes and 435.2 CPU minutes, with
+  up to four runs of other work beside it in its last hour. CI has not been
+  run held to two cores: with 395.7 CPU minutes it would need at least
+  198 minutes there, over the 120 allowed.
+- `make drift-room` at 9ff057b (the zero comparator trimmed at 27 C and read
+  at both ends, 30 samples at each of typ, slow and fast) ended in SIGNOFF
+  PASS.
+- `make start-from-zero` at 440742b (10 mA at the fast corner, 117 CPU
+  minutes) ended in SIGNOFF PASS; it is described under Converter.
 
 Every converter, calibration and block run simulates the zero comparator's
 matched core from its extracted layout (Magic, with wiring capacitance) and
@@ -70,37 +61,38 @@ of kind models.
 
 ### Converter
 
-CI runs steady20 at every corner, and with it the main function and the
-20 mA efficiency. The other converter benches run outside CI. Their typ and
-fast columns come from the converter run at 440742b and their slow column
-from the slow run at 07a023f (both described above). The efficiency rows are
-stated at 3.3 V, so their slow column comes from runs at ss, 3.3 V and -20 C.
-Below 3 V the converter decks carry a step guard, part of the bench and not of
-the circuit, without which every run at the slow corner at 2.5 V stopped in
-ngspice with "timestep too small" (`doc/failures.rst`, "Newton iterates
-hundreds of volts outside the rails").
+CI runs steady1, steady10, steady20, steady30 and rising at typ, slow and
+fast, and steady1 and steady20 once more at the slow corner at 3.3 V, where
+the efficiency rows hold. Every figure below is from the CI run. The slow
+corner is ss at 2.5 V and -20 C, and the efficiency rows at the slow corner
+(`efficiency_1ma_slow`, `efficiency_20ma_slow`) are read at ss, 3.3 V and
+-20 C. Below 3 V the converter decks carry a step guard, part of the bench
+and not of the circuit, without which the runs at the slow corner at 2.5 V
+stop in ngspice with "timestep too small" (`doc/failures.rst`, "Step guard
+keyed to the on-time trips").
 
-| Row | Limit | typ | slow | fast | Run | Status |
-|---|---|---|---|---|---|---|
-| function_typ, deviation from 1.2 V at 20 mA | at most 2% | 0.157% | | | CI | met |
-| function, the same at every corner | at most 2% | 0.157% | 0.095% | 0.160% | CI | met |
-| efficiency_20ma_typ, 3.3 V | at least 80% | 87.9% | | | CI | met |
-| efficiency_20ma, 3.3 V | at least 72% | 87.9% | 85.9% | 88.0% | CI | met |
-| efficiency_20ma_stretch, 3.3 V | at least 85% | 87.9% | | | CI | met |
-| vout_mean_10ma | 1.176 to 1.224 V | 1.2007 V | 1.2002 V | 1.2007 V | corners, slow | open in CI |
-| vout_mean_30ma | 1.176 to 1.224 V | 1.2003 V | 1.2002 V | 1.2003 V | corners, slow | open in CI |
-| ripple_1ma | at most 20 mV | 2.64 mV | 1.69 mV | 2.68 mV | corners, slow | open in CI |
-| ripple_30ma | at most 20 mV | 2.34 mV | 2.19 mV | 2.37 mV | corners, slow | open in CI |
-| efficiency_1ma_typ, 3.3 V | at least 80% | 85.6% | | | corners | open in CI |
-| efficiency_1ma, 3.3 V | at least 72% | 85.6% | 83.8% | 85.7% | corners, slow | open in CI |
-| controller_current at 1 mA | at most 30 uA | 16.3 uA | | | corners | open in CI |
-| startup, 10 mA from 1.0 V | at most 100 us | 17.8 us | 28.56 us, held 3.93 of 5 us | 19.2 us | corners, slow | open |
-| ripple_1ma_stretch, ripple_30ma_stretch | at most 10 mV | 2.64 mV, 2.34 mV | 1.69 mV, 2.19 mV | 2.68 mV, 2.37 mV | corners, slow | stretch, not judged in CI |
+| Row | Limit | typ | slow | fast | Status |
+|---|---|---|---|---|---|
+| function_typ, deviation from 1.2 V at 20 mA | at most 2% | 0.157% |  |  | met |
+| function, the same at every corner | at most 2% | 0.157% | 0.096% | 0.161% | met |
+| vout_mean_10ma | 1.176 to 1.224 V | 1.2007 V | 1.2002 V | 1.2007 V | met |
+| vout_mean_30ma | 1.176 to 1.224 V | 1.2003 V | 1.2002 V | 1.2003 V | met |
+| ripple_1ma | at most 20 mV | 2.64 mV | 1.70 mV | 2.68 mV | met |
+| ripple_30ma | at most 20 mV | 2.34 mV | 2.21 mV | 2.37 mV | met |
+| efficiency_1ma_typ, 3.3 V | at least 80% | 85.6% |  |  | met |
+| efficiency_1ma, 3.3 V | at least 72% | 85.6% |  | 85.7% | met |
+| efficiency_1ma_slow, 3.3 V | at least 72% |  | 83.8% (3.3 V) |  | met |
+| efficiency_20ma_typ, 3.3 V | at least 80% | 87.9% |  |  | met |
+| efficiency_20ma, 3.3 V | at least 72% | 87.9% |  | 88.0% | met |
+| efficiency_20ma_slow, 3.3 V | at least 72% |  | 85.9% (3.3 V) |  | met |
+| controller_current at 1 mA | at most 30 uA | 16.3 uA |  |  | met |
+| startup, 10 mA from 1.0 V, held 5 us | at most 100 us | 17.8 us | 28.6 us | 19.2 us | met |
 
-"Open in CI" marks a row that the converter run met at every corner it
-judges but that CI cannot judge, because CI does not run its bench.
+ripple_1ma_stretch and ripple_30ma_stretch (at most 10 mV) and
+efficiency_20ma_stretch (at least 85%) are stretch rows, printed and not
+judged; the figures above meet them.
 
-The start from 0 V runs outside CI too. `make start-from-zero` at 440742b
+The start from 0 V runs outside CI. `make start-from-zero` at 440742b
 (10 mA at the fast corner, extracted core, 117 CPU minutes) ended in SIGNOFF
 PASS. The inductor current peaked at 283.8 mA against the plan's 300 mA, never
 fell below -0.3 mA, and the output stayed within 2% of 1.2 V from 96.0 us
@@ -110,25 +102,25 @@ output stuck low (design review S2), from a bench body that
 level; its rows ask for `cal_fault` high at the end, the same 300 mA bound and
 the output within 2% at the end. Its first run, at 07a023f, had not ended
 after 174 CPU minutes, where the start from 0 V took 117, when these results
-were written, so its rows have no figure yet. The
-switching frequency at the typical corner is 50 kHz at 1 mA, 499 kHz at
-10 mA, 998 kHz at 20 mA and 1.50 MHz at 30 mA. At each NMOS turn-off 39 mA
-(typ), 49 mA (slow, 3.3 V) and 31 mA (fast) still flows, which the body diode
-then carries.
+were written, so its rows have no figure yet. In the CI run
+the switching frequency at the typical corner is 50 kHz at 1 mA, 499 kHz at
+10 mA, 998 kHz at 20 mA and 1.50 MHz at 30 mA. At each NMOS turn-off up to
+39 mA (typ), 37 mA (slow, 2.5 V), 49 mA (slow, 3.3 V) and 31 mA
+(fast) still flows, which the body diode then carries.
 
 ### CI rows
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | undershoot, 1 to 20 mA step with a 1 us edge | at most 40 mV | 1.36 mV (model, typ) | met |
-| model_agreement, switching frequency at 10 mA | at most 15% | 1.17% (model 493.3 kHz, transistors 499.1 kHz, typ) | met |
+| model_agreement, switching frequency at 10 mA | at most 15% | 1.28% (model 492.9 kHz, transistors 499.3 kHz, typ) | met |
 | logic_bench, failed testbench cases | 0 | 0 of 69 | met |
 | logic_reset, unknown output samples | 0 | 0 of 964 | met |
 | flow_slack_slow, flow_slack_fast, flow_violations | at least 0 ns, 0 | 0.376 ns, 0.099 ns, 0 | met |
 | zc_threshold | 11 to 19 mV | 14.45 to 15.61 mV, 90 samples | met |
 | zc_spread, sigma before trim | at most 8 mV (stretch) | 1.84 to 2.30 mV | met |
-| zc_centre, trimmed threshold less 15 mV | -0.8 to 0.8 mV | -0.55 to 0.40 mV, 90 samples | met |
-| zc_centre_mean, mean of the same | -0.25 to 0.25 mV | -0.05 mV | met |
+| zc_centre, trimmed threshold less 15 mV | -0.8 to 0.8 mV | -0.55 to 0.40 mV, 30 samples at typ | met |
+| zc_centre_mean, mean of the same | -0.25 to 0.25 mV | -0.05 mV, 30 samples at typ | met |
 | zc_drift_hot, trimmed at -20 C, read at 100 C | 11 to 19 mV | 10.75 to 21.55 mV, 30 samples at typ | open |
 | zc_drift_cold, trimmed at 100 C, read at -20 C | 11 to 19 mV | 12.75 to 16.95 mV, 30 samples at typ | met |
 | zc_lsb, largest trim step | at most 2 mV | 0.9 mV slow, 1.4 mV fast | met |
@@ -137,21 +129,22 @@ then carries.
 | zc_threshold_mid, untrimmed | 10 to 24 mV | 15.5 (slow) to 19.9 mV (fast) | met |
 | zc_recovery, zc_delay | at most 25 ns, 20 ns | 14.6 ns, 17.8 ns | met |
 | ec_offset | -5 to 5 mV | -3.43 to 2.53 mV, 90 samples | met |
-| ec_delay at 1 mV overdrive | at most 300 ns | 176 ns | met |
+| ec_delay at 1 mV overdrive | at most 300 ns | 177 ns | met |
 | pc_threshold | 40 to 100 mV | 59.9 to 79.7 mV; 44.7 to 89.9 mV over 90 samples | met |
-| pc_recovery, pc_delay | at most 20 ns each | 9.8 ns, 10.5 ns | met |
-| ton_ontime at 2.5 V and 3.3 V | 76.5 to 103.5 ns | 86.6 to 92.2 ns | met |
-| ton_blanking | 18 to 32 ns | 23.6 to 27.0 ns | met |
+| pc_recovery, pc_delay | at most 20 ns each | 9.8 ns, 10.7 ns | met |
+| ton_ontime at 2.5 V and 3.3 V | 76.5 to 103.5 ns | 86.6 to 92.5 ns | met |
+| ton_blanking | 18 to 32 ns | 23.6 to 27.3 ns | met |
 | zero_to_gate_off, ctrl and driver | at most 15 ns | 3.0 ns (slow) | met |
-| dead zones, both edges | 4 to 8 ns | 5.39 to 7.63 ns | met |
+| dead zones, both edges | 4 to 8 ns | 5.42 to 7.70 ns | met |
 | sleep_ring, sw settled after the NMOS turns off | at most 100 ns | 34 ns (slow) | met |
 | rp, rn at typical | 0.35 to 0.5, 0.2 to 0.3 ohm | 0.393, 0.243 ohm | met |
 | gate_drive_energy, one pulse at 3.3 V | at most 0.55 nJ | 0.386 nJ | met |
 | cal_time, reset release to run | at most 15 us | 9.20 us | met |
+| zc_decide, zout settled after a trim step at half an LSB | at most 500 ns (half the 1 MHz clock) | 283 ns (slow) | met |
 | cal_fault with vcal open, no ibias, avdd ramping | raised, mid-code, run high | raised, 16, run high at every corner | met |
 
-Each figure is the worst over typ, slow and fast unless a corner is named,
-and the mismatch rows take 30 fixed-seed samples at each corner. The hot
+Each figure is from the CI run at 8e2c857 and is the worst over typ, slow
+and fast unless a corner is named, and the mismatch rows take 30 fixed-seed samples at each corner. The hot
 drift row is open and stands in `signoff/pending`. The section on temperature
 below gives its cause.
 
@@ -176,23 +169,18 @@ fringe estimate on extracted devices (`pre_layout=0`), and at the slow corner,
 where the switch's gate drive is lowest, that outweighs the wiring.
 
 CI prints the time of every ngspice run, its budget by bench (`.ci/budget`,
-177 minutes planned) against what each bench spent, and the CPU time summed
-over every simulation. In the CI run above the sum was 182.2 minutes, over
-the 180 allowed, where the run at 90334c0 with one job fewer at a time took
-149.5: the runs slow each other down through the memory they share, and the
-CPU time counts that. steady20's six runs took 105.7 minutes: 14 to 15
-minutes each at typ and fast (signoff runs the typ and fast decks twice, once
-for the rows at the corner's own supply and once for the rows stated at
-3.3 V, which is the same supply), 19.5 minutes at slow and 3.3 V, and 28.0
-minutes at slow and 2.5 V with the step guard. The cal bench's 90 samples took
-35.1 minutes and the model bench 6.9. The wall time was 39.7 minutes, over the
-30 minutes CI aims at: signoff queues runs in the order of the locked rows, so
-the slow run at 2.5 V, the longest, starts only after the 90 calibration
-samples, 8.7 minutes into that run (`ci_wall_time` and `cpu_time` in
-`signoff/pending`). The other converter benches take 11 to 18 CPU minutes a
-steady run at typ and fast, 22 to 45 at the slow corner at 2.5 V, and 46 to
-48 minutes for rising at typ and fast and 104 at slow, which is why they run
-outside CI (`doc/failures.rst` for the attempts).
+512 minutes planned) against what each bench spent, and the CPU time summed
+over every simulation. In the CI run above the sum was 395.7 minutes. The
+analysis times of the 17 converter runs add up to 352.0 minutes (rising's
+three 169.3, 89.1 of them at the slow corner at 2.5 V), the cal bench's 90
+samples to 33.4 and the model bench to 5.7; they count elapsed time, so
+they include the time a run waited for a core while nine shared eight. The wall time was 116 minutes, because the rising run at
+the slow corner, the longest, starts 25 minutes in: signoff queues runs
+in the order of the locked rows. Both are over what CI aims at (200 CPU
+minutes, 60 minutes on eight cores), and stand as `cpu_time` and
+`ci_wall_time` in `signoff/pending`. `doc/failures.rst` ("Every converter
+bench back in CI") gives each converter run's record, pulses, points and
+minutes, and the levers tried.
 
 The block benches were also run once at four crossings that the locked corners
 leave out: ss at 3.3 V and -20 C, ff at 2.5 V and 100 C, and each process with
@@ -228,15 +216,15 @@ delay, and the body diode from block runs at the corner, and runs the
 specification's filter with the load as a current. `make model` runs its
 command bench at typ, which also simulates the whole converter on transistors
 at 10 mA for the switching frequency. The figures below are from the model
-bench of the CI run, which spent 4.4 minutes in ngspice, most of it in the
+bench of the CI run, which spent 5.7 minutes in ngspice, most of it in the
 transistor run.
 
 | Figure | typ | From |
 |---|---|---|
-| switching frequency at 10 mA | 493.3 kHz | model |
-| switching frequency at 10 mA | 499.1 kHz | transistors, extracted core |
+| switching frequency at 10 mA | 492.9 kHz | model |
+| switching frequency at 10 mA | 499.3 kHz | transistors, extracted core |
 | undershoot, 1 to 20 mA in 1 us | 1.36 mV | model |
-| efficiency at 10 mA | 90.1% (87.7% on transistors) | model |
+| efficiency at 10 mA | 90.0% (87.7% on transistors) | model |
 | start from 0 V at 10 mA: peak inductor current, settling within 2% | 206 mA, 107.5 us | model |
 | zero and error comparator threshold jitter | 0.076 and 0.012 mV rms | estimate from `.noise` |
 
@@ -291,7 +279,7 @@ reads 10.75 to 21.55 mV at 100 C, 5 of the 30 outside. This is open
 (`zc_drift_hot` in `signoff/pending`).
 
 A part trimmed at 27 C stays inside the window at both ends. `make drift-room`
-at 440742b (30 samples at each of typ, slow and fast, extracted zero
+at 9ff057b (30 samples at each of typ, slow and fast, extracted zero
 comparator core, SIGNOFF PASS) reads 13.35 to 16.45 mV at -20 C and 11.96 to 18.25 mV at 100 C
 over the 90 samples. A reset release at room temperature therefore holds the
 threshold over the whole range; one at either end may not.
@@ -348,7 +336,7 @@ everything that failed is listed in `signoff/pending`.
 
 ```
 make typ        # steady and rising converter runs at the typical corner, figures printed
-make corners    # the converter benches at typ, slow and fast, judged against the converter rows, outside CI
+make corners    # the converter benches at every corner their rows name, figures printed, as CI runs them
 make test       # builds the logic, runs the unit tests and signoff run on every configuration
 make mc         # the calibration bench with 30 fixed-seed mismatch samples
 make logic      # the calibration logic's cocotb testbench and reset test in Icarus Verilog
@@ -361,7 +349,7 @@ make layout     # draws the zero comparator's matched core into build/layout/zc_
 make cal        # make logic and make flow
 make flow       # zc_cal through the stock OpenROAD flow into build/flow, slack and route violations printed
 make flow-png   # the routed block's picture, doc/zc_cal_routed.png
-make datasheet  # doc/datasheet.rst and its plots from the CI, corners, drift-room and model runs (needs matplotlib)
+make datasheet  # doc/datasheet.rst and its plots from the CI run, its model bench and the drift-room run (needs matplotlib)
 ```
 
 ngspice 45 with d_cosim, Verilator, Icarus Verilog 13, Python 3 with NumPy,
