@@ -1013,7 +1013,7 @@ slow corner at 2.5 V, 201 back-to-back pulses from the 1.0 V precharge, took
 for the last 48. It started 25 minutes in, because signoff queues runs in the
 order of the locked rows, and it decides the wall time of 116 minutes. Its
 pulses took 381,607 accepted points, where the CI at 9ff057b, with the guard
-over whole phases, took 401,162 (4.9% more). That CI took 435.2 CPU minutes
+over whole phases, took 401,162 (5.1% more). That CI took 435.2 CPU minutes
 and 124 minutes of wall time, with rising at the slow corner at 96.5 minutes
 and up to four runs of other work beside it in its last hour.
 
