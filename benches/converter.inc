@@ -47,7 +47,7 @@ vload_meas vout vout_load 0
 * 11.5 us at every corner, because the logic counts clock cycles). The steady
 * figures are taken after the first sleep zone, so they do not depend on the
 * start, and an output that has not sagged through the calibration recovers in
-* fewer back-to-back pulses. rising keeps its load from time zero.
+* fewer back-to-back pulses.
 iload vout_load 0 pwl(0 {iload_cal} {tload} {iload_cal} {tload+100n} {iload})
 
 xdut pvdd avdd 0 vddl sw vout vref ibias vcal clk rst_n done cal_fault trim4 trim3 trim2
