@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVERTER_BENCHES := steady1 steady10 steady20 steady30 rising
 JOBS ?= 4
 
-.PHONY: all typ corners mc model logic cal crossings drift-room start-from-zero fault-mode-start layout layout-png flow flow-png datasheet pytest test clean
+.PHONY: all typ corners mc model logic cal crossings drift-room start-from-zero fault-mode-start load-step layout layout-png flow flow-png datasheet pytest test clean
 
 all: cosim
 
@@ -58,6 +58,12 @@ fault-mode-start: cosim layout
 	$(PYTHON) benches/fault_mode_deck.py --check
 	@status=0; $(SIGNOFF) run crossings/fault_mode_start.toml -v || status=$$?; \
 	  cat build/signoff/fault_mode_start/spec/table.md || status=1; exit $$status
+
+# The specification's 1 to 20 mA step on transistors at typ, kept out of CI
+# (about 20 minutes of one core); doc/model.rst sets it beside the model's.
+load-step: cosim layout
+	@status=0; $(SIGNOFF) run crossings/load_step.toml -v || status=$$?; \
+	  cat build/signoff/load_step/spec/table.md || status=1; exit $$status
 
 # The zero comparator's matched core, drawn from the kit's PCells by KLayout
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)

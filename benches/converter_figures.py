@@ -254,12 +254,116 @@ def start_figures(data):
     return figures
 
 
+# The inductor current reaches its lowest point of each pulse within this
+# time of the charge start, before the PMOS has taken it up.
+TROUGH_REACH = 50e-9
+
+
+def rising_currents(time, il, starts, release):
+    """Peak and troughs of the inductor current in the rising state.
+
+    starts are the charge starts from the first pulse after run on, and the
+    rising state ends at release, where the error comparator first lets go.
+    The first pulse starts from rest, so a trough is read at every later
+    start, as the lowest current within TROUGH_REACH of it.
+    """
+    starts = np.asarray(starts, dtype=float)
+    starts = starts[starts < release]
+    if starts.size < 2:
+        raise MeasureError(f"{starts.size} charge starts in the rising state, 2 needed")
+    inside = (time >= starts[0]) & (time <= release)
+    troughs = []
+    for start in starts[1:]:
+        near = (time >= start - TROUGH_REACH) & (time <= start + TROUGH_REACH)
+        if not np.any(near):
+            raise MeasureError(f"no sample near the charge start at {1e6 * start:.3f} us")
+        troughs.append(float(il[near].min()))
+    return {
+        "rising_peak_ma": 1e3 * float(il[inside].max()),
+        "il_trough_ma": 1e3 * min(troughs),
+        "il_trough_max_ma": 1e3 * max(troughs),
+        "rising_pulses": int(starts.size),
+        "rising_us": 1e6 * float(release - starts[0]),
+    }
+
+
 def rising_figures(data):
-    require(data, ("time", "vout", "run", "vavdd", "eout", "startp"))
-    return settle_time(data) | run_counts(data)
+    """The settling time, the current of the rising state and the largest
+    inductor current from run to the end of the record."""
+    require(data, ("time", "vout", "il", "run", "vavdd", "eout", "startp"))
+    time = data["time"]
+    level = logic_level(data)
+    start_run = run_start(data)
+    releases = falling_edges(time, data["eout"], level)
+    releases = releases[releases > start_run]
+    if releases.size == 0:
+        raise MeasureError("no sleep zone after run rose")
+    starts = rising_edges(time, data["startp"], level)
+    starts = starts[starts > start_run]
+    after = time >= start_run
+    return (settle_time(data) | rising_currents(time, data["il"], starts, float(releases[0]))
+            | {"il_peak_ma": 1e3 * float(data["il"][after].max())} | run_counts(data))
 
 
-MODES = {"steady": steady_figures, "rising": rising_figures, "start": start_figures}
+def load_step_edge(time, iload):
+    """Start of the load step and its low and high currents.
+
+    The step is the last rise through half the final load, and its start is
+    found by extending the line through its 10% and 90% points back to the
+    low level, which is read over the 4 us before the edge.
+    """
+    high = float(iload[-1])
+    middle = rising_edges(time, iload, 0.5 * high)
+    if middle.size == 0:
+        raise MeasureError("no load step in the record")
+    before = (time >= middle[-1] - 5e-6) & (time <= middle[-1] - 1e-6)
+    if not np.any(before):
+        raise MeasureError("the record holds no low load before the step")
+    low = float(np.median(iload[before]))
+    if high - low <= 0:
+        raise MeasureError("the load does not rise at the step")
+    ten = rising_edges(time, iload, low + 0.1 * (high - low))
+    ninety = rising_edges(time, iload, low + 0.9 * (high - low))
+    ten = ten[ten <= middle[-1]]
+    ninety = ninety[ninety >= middle[-1]]
+    if ten.size == 0 or ninety.size == 0:
+        raise MeasureError("the load step has no 10% or 90% point")
+    start = float(ten[-1]) - 0.125 * float(ninety[0] - ten[-1])
+    return start, low, high
+
+
+def step_figures(data):
+    """Undershoot of a load step: the mean output over the last whole cycle
+    before the step, less the lowest output after it."""
+    require(data, ("time", "vout", "iload", "run", "vavdd", "eout", "startp"))
+    time = data["time"]
+    start, low, high = load_step_edge(time, data["iload"])
+    level = logic_level(data)
+    start_run = run_start(data)
+    releases = falling_edges(time, data["eout"], level)
+    releases = releases[(releases > start_run) & (releases < start)]
+    if releases.size == 0:
+        raise MeasureError("no sleep zone between run and the load step")
+    starts = rising_edges(time, data["startp"], level)
+    starts = starts[(starts > releases[0]) & (starts < start)]
+    if starts.size < 2:
+        raise MeasureError("no whole cycle between the first sleep zone and the load step")
+    part = clip(data, starts[-2], starts[-1])
+    mean = integral(part["time"], part["vout"]) / float(starts[-1] - starts[-2])
+    after = time >= start
+    return {
+        "undershoot_mv": 1e3 * (mean - float(data["vout"][after].min())),
+        "level_v": mean,
+        "step_phase_us": 1e6 * float(start - starts[-1]),
+        "period_before_us": 1e6 * float(starts[-1] - starts[-2]),
+        "step_start_us": 1e6 * start,
+        "load_low_ma": 1e3 * low,
+        "load_high_ma": 1e3 * high,
+    }
+
+
+MODES = {"steady": steady_figures, "rising": rising_figures, "start": start_figures,
+         "step": step_figures}
 
 
 def main(argv):
