@@ -289,19 +289,19 @@ def rising_currents(time, il, starts, release):
 
 def rising_figures(data):
     """The settling time, the current of the rising state and the largest
-    inductor current from run to the end of the record."""
+    inductor current from run to the end of the record. The rising state
+    ends at the first sleep zone, or with the record if none came."""
     require(data, ("time", "vout", "il", "run", "vavdd", "eout", "startp"))
     time = data["time"]
     level = logic_level(data)
     start_run = run_start(data)
     releases = falling_edges(time, data["eout"], level)
     releases = releases[releases > start_run]
-    if releases.size == 0:
-        raise MeasureError("no sleep zone after run rose")
+    release = float(releases[0]) if releases.size else float(time[-1])
     starts = rising_edges(time, data["startp"], level)
     starts = starts[starts > start_run]
     after = time >= start_run
-    return (settle_time(data) | rising_currents(time, data["il"], starts, float(releases[0]))
+    return (settle_time(data) | rising_currents(time, data["il"], starts, release)
             | {"il_peak_ma": 1e3 * float(data["il"][after].max())} | run_counts(data))
 
 

@@ -30,6 +30,11 @@ CONVERTER_STOP = 21.5e-6
 
 STEADY_LOAD = 10e-3
 
+# The rising bench's start: 10 mA from the 1.0 V precharge, timed from run.
+RISING_LOAD = 10e-3
+RISING_START = 1.0
+RISING_LIMIT = 200e-6
+
 
 def emit(name, value):
     print(f"{name} = {value:.6g}")
@@ -60,9 +65,22 @@ def transistor_fsw(runner, header, netlist):
         raise ModelError(f"converter: {error}") from error
 
 
+def rising_start(params):
+    """The model's rising state from 1.0 V at 10 mA, measured as the
+    transistor rising bench is."""
+    start, converter = model.settle(params, RISING_START, RISING_LOAD, RISING_LIMIT)
+    time, il, _ = converter.arrays()
+    release = converter.releases[0] if converter.releases else converter.time
+    try:
+        currents = converter_figures.rising_currents(time, il, converter.charge_starts, release)
+    except converter_figures.MeasureError as error:
+        raise ModelError(f"rising state: {error}") from error
+    return {"settle_us": start["settle_us"], "il_peak_ma": start["peak_ma"]} | currents
+
+
 def main(argv):
-    if argv not in ([], ["params"]):
-        print("usage: bench.py [params]", file=sys.stderr)
+    if argv not in ([], ["params"], ["start"]):
+        print("usage: bench.py [params|start]", file=sys.stderr)
         return 2
     full = argv == []
     try:
@@ -79,6 +97,11 @@ def main(argv):
         figures, params = parameters(runner, header, netlist, vdd)
         if full:
             figures.update(threshold_noise(runner, header, netlist, vdd, int(figures["zc_code"])))
+        if argv == ["start"]:
+            for name, value in rising_start(params).items():
+                emit(name, value)
+            emit_cpu(runner)
+            return 0
         for name, value in figures.items():
             emit(name, value)
 
@@ -111,9 +134,13 @@ def main(argv):
             print(f"model: {name} took {seconds:.1f} CPU seconds", file=sys.stderr)
         return 1
 
+    emit_cpu(runner)
+    return 0
+
+
+def emit_cpu(runner):
     for name, seconds in runner.cpu.items():
         emit(f"{name}_cpu_s", seconds)
-    return 0
 
 
 if __name__ == "__main__":

@@ -298,6 +298,7 @@ class Converter:
         self.nmos_ons = []
         self.nmos_offs = []
         self.sleep_starts = []
+        self.releases = []
         self.snapshots = []
         self.energy = {"out": 0.0, "pvdd": 0.0, "drive": 0.0, "switch_node": 0.0, "avdd": 0.0}
 
@@ -335,6 +336,7 @@ class Converter:
                 self.request_charge()
         elif name == "eout_low":
             self.eout = False
+            self.releases.append(self.time)
         elif name == "pmos_on":
             # hard turn-on of the switch node from the diode or from vout
             before = -p.diode_v if self.il > 0 else self.vout()
@@ -556,7 +558,15 @@ def worst(values):
 
 def soft_start(p, iload=10e-3, limit=400e-6):
     """Start from 0 V with the load on: peak inductor current and settling time."""
-    converter = Converter(p, Load.constant(iload), vcap=0.0)
+    start, _ = settle(p, 0.0, iload, limit)
+    return start
+
+
+def settle(p, vstart, iload, limit):
+    """Start from vstart with the load on, run until the output has held the
+    band for SETTLE_HOLD: the peak inductor current, the settling time from
+    time zero, and the converter itself for its record."""
+    converter = Converter(p, Load.constant(iload), vcap=vstart)
     band = SETTLE_BAND * p.vref
     entered = {"index": 0, "time": math.inf}
 
@@ -570,11 +580,11 @@ def soft_start(p, iload=10e-3, limit=400e-6):
         entered["index"] = len(c.outputs)
         return c.time - entered["time"] >= SETTLE_HOLD
 
-    converter.run_until(settled, limit, "settling from 0 V")
+    converter.run_until(settled, limit, f"settling from {vstart:g} V")
     return {
         "peak_ma": 1e3 * max(converter.currents),
         "settle_us": 1e6 * entered["time"],
-    }
+    }, converter
 
 
 def dead_time(high_to_low, low_to_high, target=6.0):

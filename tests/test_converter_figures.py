@@ -334,3 +334,125 @@ def test_rising_needs_the_charge_starts():
     del data["startp"]
     with pytest.raises(figures.MeasureError):
         figures.rising_figures(data)
+
+
+def rising_record(troughs, peak=0.2, period=200e-9, release=6e-6):
+    """run at 1 us, charge starts every period from 2 us until release; each
+    pulse rises from its trough to peak in half a period and falls back to the
+    next trough. The first pulse starts from rest. vout steps into the band at
+    4 us and eout falls at release."""
+    time = np.arange(0, 12e-6, 1e-9)
+    starts = 2e-6 + period * np.arange(int(round((release - 2e-6) / period)))
+    lows = [0.0] + [troughs[index % len(troughs)] for index in range(starts.size - 1)] + [0.0]
+    corners = [(0.0, 0.0)]
+    for index, start in enumerate(starts):
+        corners += [(start, lows[index]), (start + period / 2, peak)]
+    corners.append((starts[-1] + period, 0.0))
+    il = np.interp(time, *zip(*corners))
+    data = {"time": time, "vout": np.where(time < 4e-6, 1.0, 1.2), "il": il,
+            "run": np.where(time >= 1e-6, 3.3, 0.0), "vavdd": np.full_like(time, 3.3),
+            "eout": np.where((time >= 1e-6) & (time < release), 3.3, 0.0),
+            "startp": pulse_train(time, starts, 20e-9, 3.3)}
+    return data, starts
+
+
+@pytest.mark.parametrize("troughs", [(0.03, 0.05), (0.05, 0.03)])
+def test_rising_current_known_answers_both_orders(troughs):
+    data, starts = rising_record(troughs)
+    result = figures.rising_figures(data)
+    assert result["il_trough_ma"] == pytest.approx(30.0, abs=0.5)
+    assert result["il_trough_max_ma"] == pytest.approx(50.0, abs=0.5)
+    assert result["rising_peak_ma"] == pytest.approx(200.0, abs=0.5)
+    assert result["il_peak_ma"] == pytest.approx(200.0, abs=0.5)
+    assert result["rising_pulses"] == starts.size
+    assert result["rising_us"] == pytest.approx(1e6 * (6e-6 - starts[0]), abs=0.01)
+    assert result["settle_us"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_rising_trough_ignores_the_first_pulse_from_rest():
+    data, _ = rising_record((0.04,))
+    assert figures.rising_figures(data)["il_trough_ma"] == pytest.approx(40.0, abs=0.5)
+
+
+def test_rising_peak_counts_the_record_after_the_rising_state():
+    data, _ = rising_record((0.04,))
+    data["il"][(data["time"] > 8e-6) & (data["time"] < 8.1e-6)] = 0.31
+    result = figures.rising_figures(data)
+    assert result["il_peak_ma"] == pytest.approx(310.0)
+    assert result["rising_peak_ma"] == pytest.approx(200.0, abs=0.5)
+
+
+def test_rising_state_of_one_pulse_fails():
+    data, starts = rising_record((0.04,), release=2.2e-6)
+    with pytest.raises(figures.MeasureError):
+        figures.rising_figures(data)
+
+
+def test_rising_needs_the_inductor_current():
+    data, _ = rising_record((0.04,))
+    del data["il"]
+    with pytest.raises(figures.MeasureError):
+        figures.rising_figures(data)
+
+
+def step_record(step=20e-6, dip=0.03, low=1e-3, high=20e-3):
+    """run at 1 us, eout high until 2 us, charge starts at 4, 8, 12 and 16 us;
+    vout is 1.2 V with a 4 mV ramp down over each cycle, so each cycle's mean
+    is 1.198 V. The load steps from low to high over 1 us from step, and vout
+    dips by dip below 1.2 V 1.5 us after it."""
+    time = np.arange(0, step + 10e-6, 2e-9)
+    starts = 4e-6 * np.arange(1, 6)
+    starts = starts[starts < step - 0.5e-6]
+    phase = np.where(time >= 4e-6, ((time - 4e-6) % 4e-6) / 4e-6, 0.0)
+    vout = 1.2 - 0.004 * phase
+    vout = np.where(time >= step, 1.2, vout)
+    vout = vout - dip * np.clip(1 - np.abs(time - step - 1.5e-6) / 0.5e-6, 0, 1)
+    iload = np.interp(time, [0, step, step + 1e-6, time[-1]], [low, low, high, high])
+    data = {"time": time, "vout": vout, "iload": iload,
+            "run": np.where(time >= 1e-6, 3.3, 0.0), "vavdd": np.full_like(time, 3.3),
+            "eout": np.where((time >= 1e-6) & (time < 2e-6), 3.3, 0.0),
+            "startp": pulse_train(time, starts, 100e-9, 3.3)}
+    return data
+
+
+def test_step_known_answers():
+    result = figures.step_figures(step_record())
+    assert result["step_start_us"] == pytest.approx(20.0, abs=0.01)
+    assert result["level_v"] == pytest.approx(1.198, abs=1e-5)
+    assert result["undershoot_mv"] == pytest.approx(28.0, abs=0.05)
+    assert result["step_phase_us"] == pytest.approx(4.0, abs=0.01)
+    assert result["period_before_us"] == pytest.approx(4.0, abs=0.01)
+    assert result["load_low_ma"] == pytest.approx(1.0, abs=1e-3)
+    assert result["load_high_ma"] == pytest.approx(20.0, abs=1e-3)
+
+
+def test_step_phase_follows_the_step():
+    result = figures.step_figures(step_record(step=18e-6))
+    assert result["step_phase_us"] == pytest.approx(2.0, abs=0.01)
+    assert result["step_start_us"] == pytest.approx(18.0, abs=0.01)
+
+
+@pytest.mark.parametrize("dip", [0.01, 0.04])
+def test_step_undershoot_follows_the_dip(dip):
+    result = figures.step_figures(step_record(dip=dip))
+    assert result["undershoot_mv"] == pytest.approx(1e3 * dip - 2.0, abs=0.05)
+
+
+def test_step_without_a_step_fails():
+    data = step_record()
+    data["iload"] = np.full_like(data["time"], 1e-3)
+    data["iload"][-1] = 1e-3
+    with pytest.raises(figures.MeasureError):
+        figures.step_figures(data)
+
+
+def test_step_without_a_whole_cycle_before_it_fails():
+    with pytest.raises(figures.MeasureError):
+        figures.step_figures(step_record(step=7e-6))
+
+
+def test_step_without_the_load_fails():
+    data = step_record()
+    del data["iload"]
+    with pytest.raises(figures.MeasureError):
+        figures.step_figures(data)

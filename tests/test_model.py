@@ -9,7 +9,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import bench  # noqa: E402
+import converter_figures as figures  # noqa: E402
 import ticos_model as model  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -266,3 +269,42 @@ def test_soft_start_peak_is_held_by_the_peak_comparator():
 def test_load_points_must_rise():
     with pytest.raises(model.ModelError):
         model.Load([(1e-6, 0.0), (1e-6, 1e-3)])
+
+
+# rising state
+
+def rising_record(zc_delay):
+    """Back-to-back pulses at a 1.0 V output held by a 1 F capacitor: the zero
+    comparator trips at 15 mV / 0.25 ohm = 60 mA and the NMOS opens zc_delay
+    later, with no other delay."""
+    p = ideal(rn=0.25, zc_threshold=15e-3, zc_delay=zc_delay)
+    converter = model.Converter(p, model.Load.constant(0.0), 1.0)
+    converter.advance(3e-6)
+    time, il, _ = converter.arrays()
+    return figures.rising_currents(time, il, converter.charge_starts, converter.time)
+
+
+@pytest.mark.parametrize("zc_delay, trough", [(20e-9, 39.7e-3), (40e-9, 19.4e-3)])
+def test_rising_trough_follows_the_zero_comparator(zc_delay, trough):
+    # the current falls at (1.0 V + 15 mV) / 1 uH for zc_delay after the trip
+    result = rising_record(zc_delay)
+    assert 1e-3 * result["il_trough_ma"] == pytest.approx(trough, abs=0.5e-3)
+    assert 1e-3 * result["il_trough_max_ma"] == pytest.approx(trough, abs=0.5e-3)
+    # and rises at 2.3 V / 1 uH through the 90 ns on-time
+    assert 1e-3 * result["rising_peak_ma"] == pytest.approx(trough + 0.207, abs=1e-3)
+
+
+def test_rising_start_of_the_model_at_typ():
+    result = bench.rising_start(typ())
+    trip = typ().zc_threshold / typ().rn
+    assert 0 < result["il_trough_ma"] <= result["il_trough_max_ma"] < 1e3 * trip
+    assert result["rising_peak_ma"] == pytest.approx(result["il_peak_ma"])
+    assert 100 < result["il_peak_ma"] < 300
+    assert 5 < result["settle_us"] < result["rising_us"] + bench.model.SETTLE_HOLD * 1e6
+    assert result["rising_pulses"] > 20
+
+
+def test_rising_start_that_never_settles_fails():
+    p = dataclasses.replace(typ(), vref=1.5, vin=1.4)
+    with pytest.raises(model.ModelError):
+        model.settle(p, 1.0, 10e-3, 50e-6)

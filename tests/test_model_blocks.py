@@ -150,6 +150,7 @@ def test_bench_without_its_environment_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     assert bench.main([]) == 1
+    assert bench.main(["start"]) == 1
     assert bench.main(["everything"]) == 2
     monkeypatch.setenv("SIGNOFF_DIR", ".")
     monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
@@ -166,4 +167,6 @@ def test_bench_without_a_netlist_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     assert bench.main(["params"]) == 1
+    assert "netlist" in capsys.readouterr().err
+    assert bench.main(["start"]) == 1
     assert "netlist" in capsys.readouterr().err
