@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVERTER_BENCHES := steady1 steady10 steady20 steady30 rising
 JOBS ?= 4
 
-.PHONY: all typ corners mc model logic cal crossings drift-room start-from-zero fault-mode-start load-step layout layout-png flow flow-png datasheet pytest test clean
+.PHONY: all typ corners mc model logic cal crossings drift-room start-from-zero fault-mode-start load-step compare layout layout-png flow flow-png datasheet pytest test clean
 
 all: cosim
 
@@ -16,9 +16,12 @@ typ: cosim layout
 	$(SIGNOFF) sim signoff/ticos.toml $(CONVERTER_BENCHES) --corner typ -j $(JOBS)
 
 # The converter benches at every corner that their rows name, figures
-# printed, as CI runs them but without the rest of the sign-off.
+# printed, as CI runs them but without the rest of the sign-off, and the rising
+# state at the slow corner on transistors, which CI judges on the model
+# (about 90 minutes of one core; its figures go to doc/corners.rst).
 corners: cosim layout
 	$(SIGNOFF) sim signoff/ticos.toml $(CONVERTER_BENCHES) -j $(JOBS)
+	$(SIGNOFF) sim signoff/ticos.toml rising --corner slow
 
 mc: cosim layout
 	$(SIGNOFF) sim signoff/ticos.toml cal --samples 30
@@ -63,7 +66,21 @@ fault-mode-start: cosim layout
 # (about 20 minutes of one core); doc/model.rst sets it beside the model's.
 load-step: cosim layout
 	@status=0; $(SIGNOFF) run crossings/load_step.toml -v || status=$$?; \
-	  cat build/signoff/load_step/spec/table.md || status=1; exit $$status
+	  cat build/signoff/load_step/spec/table.md || status=1; \
+	  $(SIGNOFF) sim signoff/ticos.toml model_start --corner typ || status=1; \
+	  echo "== the model at typ, stepped at the transistor run's phase"; \
+	  $(PYTHON) model/compare.py step build/signoff/ticos.sim.model_start/spec/model_start/typ/command.log \
+	    build/signoff/load_step/spec/load_step/typ/post.log || status=1; exit $$status
+
+# The model's rising state against the transistors' at typ and fast, from the
+# folders of the last signoff run of signoff/ticos.toml (as CI leaves them)
+RUN_SPEC ?= build/signoff/ticos/spec
+compare:
+	@status=0; for corner in typ fast; do \
+	  echo "== rising state at $$corner: model_start against rising, $(RUN_SPEC)"; \
+	  $(PYTHON) model/compare.py rising $(RUN_SPEC)/model_start/$$corner/command.log \
+	    $(RUN_SPEC)/rising/$$corner/post.log || status=1; \
+	done; exit $$status
 
 # The zero comparator's matched core, drawn from the kit's PCells by KLayout
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
@@ -100,11 +117,14 @@ SIGNOFF_RUN_LABEL ?= signoff run signoff/ticos.toml
 MODEL_RUN_LABEL ?= the model bench of the signoff run
 DRIFT_ROOM_RUN ?= build/signoff/zc_drift_room
 DRIFT_ROOM_RUN_LABEL ?= make drift-room (crossings/zc_drift_room.toml)
+LOAD_STEP_RUN ?= build/signoff/load_step/spec/load_step/typ
+LOAD_STEP_RUN_LABEL ?= make load-step (crossings/load_step.toml)
 
 datasheet:
 	$(PYTHON) datasheet/build.py --signoff $(SIGNOFF_RUN) --model $(MODEL_RUN) \
 	  --signoff-label "$(SIGNOFF_RUN_LABEL)" --model-label "$(MODEL_RUN_LABEL)" \
-	  --drift-room $(DRIFT_ROOM_RUN) --drift-room-label "$(DRIFT_ROOM_RUN_LABEL)"
+	  --drift-room $(DRIFT_ROOM_RUN) --drift-room-label "$(DRIFT_ROOM_RUN_LABEL)" \
+	  --load-step $(LOAD_STEP_RUN) --load-step-label "$(LOAD_STEP_RUN_LABEL)"
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
+import compare  # noqa: E402
 import converter_figures  # noqa: E402
 import ticos_model as model  # noqa: E402
 
@@ -343,6 +344,46 @@ def model_step(params, low=1e-3, high=20e-3, edge=1e-6, after=30e-6):
     return time[keep] - when, current[keep], output[keep], worst, level
 
 
+def rising_comparison(spec, corners=("typ", "fast")):
+    """The model's rising state against the transistors' at each corner whose
+    model_start and rising runs both ended, and the corners that lack one."""
+    rows, missing = [], []
+    for corner in corners:
+        model_log = Path(spec) / "model_start" / corner / "command.log"
+        post = Path(spec) / "rising" / corner / "post.log"
+        if not (model_log.is_file() and post.is_file()):
+            missing.append(corner)
+            continue
+        ours = read_figures(read_text(model_log), str(model_log))
+        theirs = read_figures(read_text(post), str(post))
+        try:
+            found = compare.rising(ours, theirs)
+        except model.ModelError as error:
+            raise DatasheetError(f"rising at {corner}: {error}") from error
+        rows += [comparison_row(corner, *row) for row in found]
+    return rows, missing
+
+
+def step_comparison(model_log, step_folder):
+    """The model stepped at the phase of the transistor load step, or None
+    when the folder holds no finished step run."""
+    post = Path(step_folder) / "post.log"
+    if not post.is_file():
+        return None
+    theirs = read_figures(read_text(post), str(post))
+    try:
+        found = compare.step(model_log, theirs)
+    except model.ModelError as error:
+        raise DatasheetError(f"load step: {error}") from error
+    return [comparison_row("typ", *row) for row in found]
+
+
+def comparison_row(corner, name, ours, theirs, difference, goal):
+    met = "" if goal is None else ("within" if abs(difference) <= goal else "missed")
+    return [corner, f"``{name}``", f"{ours:.4g}", f"{theirs:.4g}", f"{difference:+.1f}",
+            "" if goal is None else f"{goal:g}", met]
+
+
 # Plots
 
 def figure(title):
@@ -529,7 +570,13 @@ def build(args):
         "comparators and a little static logic decide when the push-pull power stage conducts, and "
         "between pulses the converter sleeps, so the switching frequency slides with the load. At each reset release a successive-approximation "
         "search trims the zero comparator to 15 mV before the power stage may switch. The filter is "
-        "external: 1 uH with 0.1 ohm and 10 uF with 10 mohm ESR.", ""]
+        "external: 1 uH with 0.1 ohm and 10 uF with 10 mohm ESR.", "",
+        "In the steady state each pulse starts near zero current. Below the reference the pulses follow "
+        "each other at once (the rising state), and there the current does not return to zero: the zero "
+        "comparator trips while about 60 mA still flows, the NMOS turns off near 40 mA and the next charge "
+        "starts at once. The rising state is continuous conduction whose trough is set by the zero "
+        "comparator's threshold and delay, so the current cannot ratchet; the peak is held by a row "
+        "at 300 mA (model against transistors, below).", ""]
 
     text += section("Runs")
     text += ["Every figure below names one of these runs. The figures are printed by the benches and "
@@ -538,6 +585,7 @@ def build(args):
         ["sign-off", f"``{args.signoff}``", args.signoff_label],
         ["model bench", f"``{args.model}``", args.model_label],
         ["drift-room", f"``{args.drift_room}``", args.drift_room_label],
+        ["load step", f"``{args.load_step}``", args.load_step_label],
     ], widths=[15, 35, 50])
 
     text += section("Ports")
@@ -615,6 +663,32 @@ def build(args):
         text[-1] += " The sign-off run holds no figure for the drift rows."
     text += [""]
     text += room_paragraph(room_spec)
+
+    text += section("The model against the transistors")
+    text += ["CI judges the slow corner's start on the event model (``startup_model``), because that "
+             "corner's transistor record is too long for CI. The model's rising state is held against "
+             "the transistors' at typ and fast from the same sign-off run: ``model_start`` (the model, with "
+             "its parameters from block runs at the corner) against ``rising`` (transistors, zero "
+             "comparator core extracted), 10 mA from 1.0 V. The difference is in percent of the transistor "
+             "figure; the goals are 15% on the settling time and 20% on the currents.", ""]
+    compared, lacking = rising_comparison(signoff_spec)
+    if compared:
+        text += list_table(["Corner", "Figure", "Model", "Transistors", "Difference %", "Goal %", ""],
+                           compared, widths=[8, 24, 12, 14, 14, 10, 18])
+    if lacking:
+        text += ["The sign-off run holds no finished model_start and rising pair at "
+                 + " and ".join(lacking) + ", so that corner is not compared.", ""]
+    stepped = step_comparison(model_log, args.load_step)
+    if stepped:
+        text += [f"Load step from 1 to 20 mA with a 1 us edge at typ: {args.load_step_label} "
+                 "(transistors, zero comparator core extracted) against the model with the model bench's "
+                 "parameters, stepped at the same time after a charge start as the transistor run. The goal "
+                 "on the undershoot is 30%. The last row is the model's worst over eight phases, which "
+                 "the ``undershoot`` row judges.", ""]
+        text += list_table(["Corner", "Figure", "Model", "Transistors", "Difference %", "Goal %", ""],
+                           stepped, widths=[8, 24, 12, 14, 14, 10, 18])
+    else:
+        text += [f"No finished transistor load step in ``{args.load_step}``, so the step is not compared.", ""]
 
     text += section("Plots")
 
@@ -713,9 +787,11 @@ def main(argv):
     parser.add_argument("--model-label", required=True)
     parser.add_argument("--drift-room", required=True)
     parser.add_argument("--drift-room-label", required=True)
+    parser.add_argument("--load-step", required=True)
+    parser.add_argument("--load-step-label", required=True)
     parser.add_argument("--rst", default=str(ROOT / "doc" / "datasheet.rst"))
     args = parser.parse_args(argv)
-    for name in ("signoff_label", "model_label", "drift_room_label"):
+    for name in ("signoff_label", "model_label", "drift_room_label", "load_step_label"):
         if not getattr(args, name).strip():
             parser.error(f"--{name.replace('_', '-')} is empty")
     try:

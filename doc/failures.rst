@@ -1023,3 +1023,27 @@ run held to two cores: 395.7 CPU minutes need at least 198 minutes of wall
 time there, over the 120 allowed. A 4 MHz calibration clock would cut each
 steady run's calibration and recovery but not rising's pulses, which the
 charge of the filter from 1.0 V sets.
+
+CI past 120 minutes: the slow corner's rising record
+----------------------------------------------------
+
+A ``.ci/run`` of the tree at 9860d5b on a clean clone, all eight cores, with
+``startup`` moved to the head of the lock's rows, did not end within CI's 120
+minutes. rising took 66.4 minutes at typ and 66.3 at fast beside seven other
+runs, and at the slow corner (about 200 back-to-back pulses at 2.5 V) it had
+not ended after 127 minutes, with the other CI runs beside it for its first
+70. The steady runs took 1.4 times what they take alone, because eight PSP
+runs share the memory bandwidth. The CI at 8e2c857 had the same run at 89.1
+minutes, 48 of them alone: it is too long for CI wherever it is queued.
+
+Cause: one record, the charge of the filter from 1.0 V at the slow corner's
+2.5 V, is longer than CI's time, and none of the levers of "Every converter
+bench back in CI" shortens it.
+
+Fix: the slow corner's start is judged in CI on the model (``model_start``,
+row ``startup_model``), with its parameters from block runs at that corner,
+and the model's rising state is compared with the transistors' at typ and
+fast from the same CI run (``make compare``, doc/model.rst). The transistor
+run at the slow corner moved to ``make corners``, which doc/corners.rst
+records. rising's load now comes on with the rising state, from the 1.0 V
+precharge, so its record holds the start at 10 mA as the row states it.

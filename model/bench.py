@@ -98,6 +98,9 @@ def main(argv):
         if full:
             figures.update(threshold_noise(runner, header, netlist, vdd, int(figures["zc_code"])))
         if argv == ["start"]:
+            # the parameters too, so that model/compare.py can rebuild this model
+            for name, value in figures.items():
+                emit(name, value)
             for name, value in rising_start(params).items():
                 emit(name, value)
             emit_cpu(runner)

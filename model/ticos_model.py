@@ -522,12 +522,9 @@ def steady_state(p, iload, cycles=4, limit=2e-3):
     }
 
 
-def load_step(p, low=1e-3, high=20e-3, edge=1e-6, phases=8, after=30e-6):
-    """Largest output drop below the mean of the last whole cycle before a load step.
-
-    The step is started at phases evenly spread over one cycle at the low
-    load, and the worst of them is kept.
-    """
+def step_ready(p, low):
+    """A converter that has run two whole cycles at the low load, the mean
+    output over the last of them, its start and its period."""
     converter = steady_start(p, low)
     converter.run_until(lambda c: whole_cycles(c, 2) is not None, 2e-3,
                         f"two whole cycles at {1e3 * low:g} mA")
@@ -536,18 +533,45 @@ def load_step(p, low=1e-3, high=20e-3, edge=1e-6, phases=8, after=30e-6):
     time, _, vout = converter.arrays()
     inside = (time >= start) & (time <= end)
     level = float(np.sum(0.5 * (vout[inside][1:] + vout[inside][:-1]) * np.diff(time[inside]))) / (end - start)
+    return converter, level, end, end - start
 
+
+def step_drop(converter, level, when, low, high, edge, after):
+    """Output drop below level when the load steps from low to high at when."""
+    trial = copy.deepcopy(converter)
+    trial.load = Load([(0.0, low), (when, low), (when + edge, high)])
+    trial.advance(when + after)
+    time, _, vout = trial.arrays()
+    return level - float(vout[time >= when].min())
+
+
+def load_step(p, low=1e-3, high=20e-3, edge=1e-6, phases=8, after=30e-6):
+    """Largest output drop below the mean of the last whole cycle before a load step.
+
+    The step is started at phases evenly spread over one cycle at the low
+    load, and the worst of them is kept.
+    """
+    converter, level, _, period = step_ready(p, low)
     # The cycle repeats, so the phases are spread over one period from where
     # the run stopped, never before it.
-    drops = []
-    for index in range(phases):
-        when = converter.time + (end - start) * index / phases
-        trial = copy.deepcopy(converter)
-        trial.load = Load([(0.0, low), (when, low), (when + edge, high)])
-        trial.advance(when + after)
-        time, _, vout = trial.arrays()
-        drops.append(level - float(vout[time >= when].min()))
+    drops = [step_drop(converter, level, converter.time + period * index / phases,
+                       low, high, edge, after) for index in range(phases)]
     return worst(drops), drops, level
+
+
+def load_step_at(p, phase, low=1e-3, high=20e-3, edge=1e-6, after=30e-6):
+    """The drop of one load step that starts phase seconds after a charge start,
+    as the transistor bench measures it, with the period at the low load."""
+    converter, level, last_start, period = step_ready(p, low)
+    if not 0 <= phase < period:
+        raise ModelError(f"phase {1e6 * phase:.3g} us is outside the period of {1e6 * period:.3g} us")
+    # the first charge start, one whole period after another, from which the
+    # step does not fall before the end of the run
+    when = last_start + phase
+    while when < converter.time:
+        when += period
+    return {"undershoot_mv": 1e3 * step_drop(converter, level, when, low, high, edge, after),
+            "level_v": level, "period_us": 1e6 * period}
 
 
 def worst(values):

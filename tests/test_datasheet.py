@@ -295,3 +295,80 @@ def test_efficiency_curve_without_the_corner_supply():
     curves, missing = build.efficiency_curve(CASES / "converter_own_supply" / "spec")
     assert curves["typ"] == [(10, 87.7)]
     assert "30 mA at typ (not started)" in missing
+
+
+# the model against the transistors
+
+RISING_FIGURES = {"settle_us": 20.0, "rising_peak_ma": 200.0, "il_trough_ma": 30.0,
+                  "il_trough_max_ma": 40.0, "il_peak_ma": 210.0, "rising_pulses": 90.0}
+
+
+def write_figures(path, figures):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+
+
+def test_rising_comparison_known(tmp_path):
+    write_figures(tmp_path / "model_start" / "typ" / "command.log", dict(RISING_FIGURES, settle_us=24.0))
+    write_figures(tmp_path / "rising" / "typ" / "post.log", RISING_FIGURES)
+    write_figures(tmp_path / "model_start" / "fast" / "command.log", dict(RISING_FIGURES, settle_us=16.0))
+    write_figures(tmp_path / "rising" / "fast" / "post.log", RISING_FIGURES)
+    rows, missing = build.rising_comparison(tmp_path)
+    assert missing == []
+    settle = {row[0]: row for row in rows if row[1] == "``settle_us``"}
+    assert settle["typ"][2:] == ["24", "20", "+20.0", "15", "missed"]
+    assert settle["fast"][2:] == ["16", "20", "-20.0", "15", "missed"]
+    peaks = [row for row in rows if row[1] == "``rising_peak_ma``"]
+    assert [row[6] for row in peaks] == ["within", "within"]
+
+
+def test_rising_comparison_lists_a_corner_without_its_pair(tmp_path):
+    write_figures(tmp_path / "model_start" / "typ" / "command.log", RISING_FIGURES)
+    write_figures(tmp_path / "rising" / "typ" / "post.log", RISING_FIGURES)
+    write_figures(tmp_path / "model_start" / "fast" / "command.log", RISING_FIGURES)
+    rows, missing = build.rising_comparison(tmp_path)
+    assert missing == ["fast"]
+    assert {row[0] for row in rows} == {"typ"}
+
+
+def test_rising_comparison_missing_figure_fails(tmp_path):
+    write_figures(tmp_path / "model_start" / "typ" / "command.log", RISING_FIGURES)
+    write_figures(tmp_path / "rising" / "typ" / "post.log",
+                  {k: v for k, v in RISING_FIGURES.items() if k != "il_trough_ma"})
+    with pytest.raises(build.DatasheetError):
+        build.rising_comparison(tmp_path, corners=("typ",))
+
+
+def test_rising_comparison_garbled_log_fails(tmp_path):
+    write_figures(tmp_path / "model_start" / "typ" / "command.log", RISING_FIGURES)
+    (tmp_path / "rising" / "typ").mkdir(parents=True)
+    (tmp_path / "rising" / "typ" / "post.log").write_text("settle_us = twenty\n")
+    with pytest.raises(build.DatasheetError):
+        build.rising_comparison(tmp_path, corners=("typ",))
+
+
+def test_step_comparison_without_a_run(tmp_path):
+    assert build.step_comparison({}, tmp_path) is None
+
+
+def typ_model_log():
+    figures = build.model.read_figures((ROOT / "tests" / "cases" / "model_parameters_typ.txt").read_text())
+    figures.update({"controller_idle_ua": 10.0, "comparators_awake_ua": 280.0})
+    return figures
+
+
+def test_step_comparison_missing_figure_fails(tmp_path):
+    write_figures(tmp_path / "post.log", {"undershoot_mv": 10.0, "load_low_ma": 1.0, "load_high_ma": 20.0,
+                                          "period_before_us": 10.0})
+    with pytest.raises(build.DatasheetError, match="step_phase_us"):
+        build.step_comparison(typ_model_log(), tmp_path)
+
+
+def test_step_comparison_known(tmp_path):
+    write_figures(tmp_path / "post.log", {"undershoot_mv": 2.0, "step_phase_us": 1.0, "load_low_ma": 1.0,
+                                          "load_high_ma": 20.0, "period_before_us": 10.0})
+    rows = build.step_comparison(typ_model_log(), tmp_path)
+    ours = build.model.load_step_at(build.model.Parameters.from_figures(typ_model_log()), 1e-6)
+    assert rows[0][1] == "``undershoot_mv``"
+    assert float(rows[0][2]) == pytest.approx(ours["undershoot_mv"], rel=1e-3)
+    assert float(rows[0][4]) == pytest.approx(50.0 * (ours["undershoot_mv"] - 2.0), abs=0.06)

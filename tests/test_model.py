@@ -256,6 +256,38 @@ def test_undershoot_grows_with_the_comparator_delay():
     assert high - low == pytest.approx(0.38e-3, rel=0.1)
 
 
+def test_undershoot_at_one_phase_has_the_known_answer():
+    # the same ideal converter at a chosen phase turns at the trip level too
+    p = ideal(capacitance=10e-6, ec_offset=0.0)
+    _, _, level = model.load_step(p, phases=4, after=10e-6)
+    step = model.load_step_at(p, 0.0, after=10e-6)
+    assert 1e-3 * step["undershoot_mv"] == pytest.approx(level - 1.2, abs=0.03e-3)
+    assert step["level_v"] == pytest.approx(level)
+
+
+def test_undershoot_at_one_phase_grows_with_the_comparator_delay():
+    quick = ideal(capacitance=10e-6, ec_offset=0.0)
+    slow = dataclasses.replace(quick, ec_delay=200e-9)
+    low = model.load_step_at(quick, 0.0, after=10e-6)["undershoot_mv"]
+    high = model.load_step_at(slow, 0.0, after=10e-6)["undershoot_mv"]
+    assert high - low == pytest.approx(0.38, rel=0.1)
+
+
+def test_undershoot_at_one_phase_is_among_the_phases_at_typ():
+    p = typ()
+    worst, drops, _ = model.load_step(p, phases=4)
+    period = model.load_step_at(p, 0.0)["period_us"]
+    for phase in (0.1 * period, 0.6 * period):
+        drop = model.load_step_at(p, 1e-6 * phase)["undershoot_mv"]
+        assert 0.5 * min(drops) * 1e3 < drop <= worst * 1e3 + 0.5
+
+
+@pytest.mark.parametrize("phase", [-1e-9, 1.0])
+def test_undershoot_at_a_phase_outside_the_period_fails(phase):
+    with pytest.raises(model.ModelError):
+        model.load_step_at(typ(), phase)
+
+
 def test_soft_start_peak_is_held_by_the_peak_comparator():
     p = dataclasses.replace(typ(), capacitance=5e-6)
     start = model.soft_start(p, limit=200e-6)

@@ -256,9 +256,17 @@ discharge phase turns the NMOS on until the zero comparator, read as a level
 after its own blanking time, sees the switch node rise through -15 mV. Both
 switches are then off and a damping switch ties the switch node to the output
 until the error comparator sees the output fall below the reference again. A
-charge phase never starts before the previous discharge has ended, so every
-pulse starts near zero current. Below the reference the pulses follow each
-other at once (the rising state).
+charge phase never starts before the previous discharge has ended. In the
+steady state each pulse therefore starts near zero current. Below the
+reference the pulses follow each other at once (the rising state), and there
+the inductor current does not return to zero: the zero comparator trips
+while about 60 mA still flows (15 mV across the NMOS), the NMOS turns off
+near 40 mA after the comparator's delay, and the next charge starts at once.
+The rising state is continuous conduction whose trough is set by the zero
+comparator's threshold and delay, not by the last pulse, so the current
+cannot ratchet; a threshold that drifts high raises the trough and the peak
+with it. The rising bench and the model print the peak and the trough
+(Converter, below).
 
 If the calibration fails (the search ends on code 0 or 31, the comparator never
 changes its answer, or the found code does not hold when it is checked again),
