@@ -32,6 +32,7 @@ COMMAND_VIEWS = {
     "model.undershoot_mv": "model",
     "model.fsw_error_pct": "model against transistors, zero comparator core extracted",
     "model_params.dead_time_ns": "schematic",
+    "model_start": "model, parameters from block runs with the zero comparator core extracted",
     "logic": "logic simulation (Icarus Verilog)",
     "flow": "routed layout (OpenRCX)",
 }
@@ -585,7 +586,7 @@ def build(args):
         ["sign-off", f"``{args.signoff}``", args.signoff_label],
         ["model bench", f"``{args.model}``", args.model_label],
         ["drift-room", f"``{args.drift_room}``", args.drift_room_label],
-        ["load step", f"``{args.load_step}``", args.load_step_label],
+        ["load-step", f"``{args.load_step}``", args.load_step_label],
     ], widths=[15, 35, 50])
 
     text += section("Ports")
@@ -680,7 +681,7 @@ def build(args):
                  + " and ".join(lacking) + ", so that corner is not compared.", ""]
     stepped = step_comparison(model_log, args.load_step)
     if stepped:
-        text += [f"Load step from 1 to 20 mA with a 1 us edge at typ: {args.load_step_label} "
+        text += ["Load step from 1 to 20 mA with a 1 us edge at typ: the load-step run "
                  "(transistors, zero comparator core extracted) against the model with the model bench's "
                  "parameters, stepped at the same time after a charge start as the transistor run. The goal "
                  "on the undershoot is 30%. The last row is the model's worst over eight phases, which "

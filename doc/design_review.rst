@@ -33,7 +33,9 @@ the case stands in ``signoff/pending``.
        of output.
      - high
      - No fixed slot. A charge never starts before the zero comparator has
-       ended the discharge, so each pulse starts from zero current.
+       ended the discharge. In the rising state that is continuous
+       conduction with the trough set by the zero comparator (E1), not a
+       start from zero current.
      - ``ctrl_sequence`` checks that no charge starts before the discharge
        ends. The ``rising`` bench (10 mA from 1.0 V) runs the rising state.
        ``make start-from-zero`` (``crossings/start_from_zero.toml``, fast
@@ -111,10 +113,11 @@ the case stands in ``signoff/pending``.
      - Row ``sleep_ring``. The ring is damped. Every converter bench runs in
        CI at each corner its rows name (D8), and ``.ci/run`` prints the
        budget of ``.ci/budget`` against the time each bench spent, the CPU
-       time summed over every simulation and the wall time: 395.7 CPU
-       minutes and 116 minutes of wall time in the CI run at 8e2c857 on
-       eight cores, over the 200 CPU minutes and 60 minutes aimed at
-       (``cpu_time``, ``ci_wall_time``).
+       time summed over every simulation and the wall time: 337.0 CPU
+       minutes and 47.5 minutes of wall time in the CI run at c1e541d on
+       eight cores, within the 60 minutes aimed at there and over the 200
+       CPU minutes (``cpu_time``); CI has not been run on two cores
+       (``ci_wall_time``).
    * - R9
      - The charge per pulse in the plan's table was wrong (23 nC at 3.3 V).
      - low
@@ -248,7 +251,78 @@ the names given.
      - Every converter bench back in ``signoff/ticos.toml`` at each corner
        its rows name, on cheaper runs (KLU, shorter records, no duplicate
        runs at typ and fast, a step guard keyed to the on-time trips).
-     - The CI run at 8e2c857 in the README, which judges every converter row at
-       typ, slow and fast and meets each. Its 395.7 CPU minutes and 116
-       minutes of wall time stay over the 200 and 60 aimed at
-       (``cpu_time``, ``ci_wall_time``).
+     - The CI run at c1e541d in the README, which judges every converter row
+       at each corner it names and meets each, with the slow corner's start
+       on the model (E2). Its 337.0 CPU minutes stay over the 200 aimed at
+       (``cpu_time``); its 47.5 minutes of wall time on eight cores are
+       within the 60 aimed at, and CI has not been run on two cores
+       (``ci_wall_time``).
+
+Review after CI stopped landing
+-------------------------------
+
+Nothing landed after 9860d5b, because ``.ci/run`` ran past CI's 120 minutes.
+The landed tree was run through ``.ci/run`` on a clean clone on all eight
+cores, and its converter records were read again. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The rising state does not start each pulse from zero current, as R2's
+       fix and the README said: at typ, from 1.03 to 1.17 V, each pulse ran
+       from a trough of 27 to 30 mA to a peak of 196 to 212 mA. The zero
+       comparator fires near 60 mA, the NMOS turns off near 40 mA, and the
+       next charge starts at once. The trough follows the comparator's
+       threshold, not the last pulse, so the current cannot ratchet, but a
+       threshold that drifts high raises trough and peak.
+     - medium
+     - The README, the datasheet and R2 state the rising state as continuous
+       conduction with its trough set by the zero comparator. The rising
+       bench and ``model_start`` print the peak and trough; a row of the
+       project's own bounds the current.
+     - Rows ``rising_current`` (``rising.il_peak_ma``, at most 300 mA, typ
+       and fast) and ``model_start_current`` (the model, every corner). In
+       the CI run at c1e541d the rising state at typ ran from a trough of
+       26.6 to 31.3 mA to a peak of 213.8 mA, and at fast from 18.4 to
+       23.3 mA to 207.6 mA; the model peaked at 223.4 mA at fast and 118.5 mA
+       at slow. The README's Operation section, the datasheet's introduction
+       and R2 above now say so.
+   * - E2
+     - The rising run at the slow corner (about 200 back-to-back pulses at
+       2.5 V) takes about 90 minutes alone and longer beside other runs, and
+       signoff started it late, so CI could not land within 120 minutes.
+     - high
+     - ``startup`` first in the lock, at typ and fast on transistors;
+       ``startup_model`` on the model at every corner; the slow corner's
+       transistor start in ``make corners``; ``function`` on steady30, so
+       steady20 leaves the slow corner at 2.5 V; the project's rows ordered
+       longest first.
+     - The CI run at c1e541d (``.ci/run`` on a clean clone, eight cores):
+       47.5 minutes of wall time, decided by rising at typ (44.4 minutes,
+       started first), with ``startup`` met at typ and fast (16.6 and
+       18.0 us) and ``startup_model`` at every corner (28.7 us at slow).
+       The transistor run at the slow corner is in ``make corners`` and
+       ``doc/corners.rst``. On two cores CI has not been run
+       (``ci_wall_time``).
+   * - E3
+     - The model judged the slow corner's start but had been compared with
+       the transistors on the switching frequency at 10 mA only.
+     - medium
+     - Compare its settling time, trough and peak with the transistors'
+       rising runs at typ and fast from the same CI run, and its undershoot
+       with a transistor step at typ (``model/compare.py``, ``make compare``,
+       ``make load-step``).
+     - doc/model.rst, "Against the transistors", and the datasheet. In the
+       CI run at c1e541d (``make compare``) the model's settling time was
+       within 3.3% at typ and 9.1% at fast and its peak and trough currents
+       within 8.5%; its undershoot at the transistor step's phase
+       (``make load-step``, transistors at 215428e) was 10.5% below the
+       transistors'. The model was not changed.
+

@@ -4,10 +4,13 @@ Event-driven model
 The model in ``model/ticos_model.py`` follows the converter from one switch
 event to the next. It holds the power stage, the filter and the control, and
 takes every parameter from block simulations at the corner it is run at. It
-is what the specification judges the load-step undershoot on, and it gives the
-soft start from 0 V and the threshold jitter, which are too long or too noisy
-for a transistor run. Its switching frequency at 10 mA is held against one
-transistor run of the whole converter.
+is what the specification judges the load-step undershoot on, and the start
+at the slow corner, whose transistor record is too long for CI
+(``model_start``, row ``startup_model``). It gives the soft start from 0 V and
+the threshold jitter, which are too long or too noisy for a transistor run.
+Its switching frequency at 10 mA is held against one transistor run of the
+whole converter, and its rising state and load step against the transistors'
+(Against the transistors, below).
 
 Equations
 ---------
@@ -259,6 +262,137 @@ minutes, against 20 to 25 for a steady bench.
      - 473 s (489 s in the run before)
    * - the model itself (steady state, load step, soft start)
      - 27 s
+
+Start-up: model_start
+---------------------
+
+``python3 model/bench.py start`` (the ``model_start`` bench, every corner)
+runs the block decks at the corner, as ``model_params`` does, and then the
+model from 1.0 V with 10 mA on, from the end of the calibration until the
+output has held the 2% band for 5 us, as the ``rising`` bench runs the
+transistors. It prints ``settle_us``, the largest inductor current
+(``il_peak_ma``), and the rising state's peak and trough currents measured by
+the same code as the transistor bench's (``rising_currents`` in
+``benches/converter_figures.py``): the rising state runs from the first charge
+to the first release of the error comparator, ``rising_peak_ma`` is its
+largest current, and ``il_trough_ma`` and ``il_trough_max_ma`` are the least
+and largest of the lowest currents within 50 ns before each charge start
+after the first. It also prints the parameters, so that ``model/compare.py``
+can rebuild the same model.
+
+Against the transistors
+-----------------------
+
+``model/compare.py`` reads the figures that two runs printed and gives the
+model's difference from the transistors in percent of the transistor figure.
+``make compare`` (run by ``.ci/run`` after the sign-off) compares
+``model_start`` with ``rising`` at typ and fast from the folders of one
+``signoff run signoff/ticos.toml``; ``make load-step`` runs the transistor step
+and then the model with ``model_start``'s parameters at typ, stepped at the
+same time after a charge start as the transistor run. The goals are 15% on
+the settling time, 20% on the rising state's currents and 30% on the
+undershoot.
+
+Attempt 1, and the only one: the model as it stood, with no change for the
+comparison, against ``signoff sim signoff/ticos.toml rising`` at 215428e
+(typ and fast, four ngspice runs sharing eight cores, zero comparator core
+extracted) and ``model_start`` at the same corners. Every figure was within
+its goal, so the model was not changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ model
+     - typ transistors
+     - typ difference
+     - fast model
+     - fast transistors
+     - fast difference
+   * - ``settle_us``
+     - 17.19
+     - 16.65
+     - +3.3%
+     - 16.34
+     - 17.98
+     - -9.1%
+   * - ``rising_peak_ma``
+     - 195.6
+     - 213.8
+     - -8.5%
+     - 223.4
+     - 207.6
+     - +7.6%
+   * - ``il_trough_ma``
+     - 28.25
+     - 26.60
+     - +6.2%
+     - 19.77
+     - 18.43
+     - +7.3%
+   * - ``il_trough_max_ma``
+     - 32.89
+     - 31.33
+     - +5.0%
+     - 24.60
+     - 23.32
+     - +5.5%
+   * - ``rising_pulses``
+     - 93
+     - 86
+     - +8.1%
+     - 77
+     - 91
+     - -15.4%
+
+The trough follows the zero comparator: it trips near 15 mV across the NMOS,
+and the current falls on through the comparator's and the driver's delays
+before the NMOS turns off and the next charge starts. The model takes the
+trimmed threshold, the comparator's delay on a ramp and the driver's delay
+from the block runs at the corner, so its trough is within 8% at both
+corners. The peak comes from the on-time and the peak comparator, which the
+model takes in the same way. The count of pulses differs more (15% at fast)
+than the settling time. The model's peak is lower than the transistors' at
+typ and higher at fast, and the charge of each pulse with it, so the model
+needs more pulses at typ and fewer at fast; no goal is set on the count.
+
+The CI run at c1e541d (``make compare`` in ``.ci/run``) gave the same
+figures to the digit at both corners, because its runs are the same decks and
+the same model with nothing changed in them.
+
+The load step, 1 to 20 mA with a 1 us edge at typ: ``signoff run
+crossings/load_step.toml`` at 215428e (transistors, zero comparator core
+extracted, 858 s of analysis beside three other runs), then
+``model/compare.py step`` on ``model_start``'s figures at typ at c1e541d,
+which is what ``make load-step`` now runs after it. The transistor step came
+9.55 us after a charge start, in a 20.0 us period at 1 mA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Transistors
+     - Difference
+   * - ``undershoot_mv``, stepped at the transistor run's phase
+     - 1.362 mV
+     - 1.523 mV
+     - -10.5% (goal 30%)
+   * - period before the step
+     - 20.28 us
+     - 20.02 us
+     - +1.3%
+   * - the model's worst over eight phases (row ``undershoot``)
+     - 1.359 mV
+     - 1.523 mV
+     - -10.7%
+
+The model's undershoot hardly depends on the phase: the error comparator
+fires within its delay wherever the step falls, and the back-to-back pulses
+that follow carry several times the new load. Where the transistors' 0.16 mV
+more comes from was not looked into; the model leaves out, among others, the
+change of the comparator's delay with overdrive and the ctrl gates' delay
+(Equations, above).
 
 Planted fault
 -------------

@@ -174,6 +174,7 @@ def test_view_schematic():
 def test_view_command_benches():
     assert build.view_of("model.undershoot_mv", SIGNOFF) == "model"
     assert build.view_of("flow.slack_slow_ns", SIGNOFF).startswith("routed layout")
+    assert build.view_of("model_start.settle_us", SIGNOFF).startswith("model, ")
 
 
 def test_view_without_cells():

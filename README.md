@@ -30,24 +30,30 @@ comparator, supply-independent delay units and blanking added.
 
 ## Results
 
-The figures below come from one CI run and, where named, from two runs outside
+The figures below come from one CI run and, where named, from runs outside
 CI, all on the same circuits.
 
-- The CI run is `.ci/run` on a clean clone at 8e2c857, started with an
-  empty HOME on all eight cores, with the last run of the CI at 9ff057b
-  beside it for its first 40 minutes. `signoff run signoff/ticos.toml` ended
-  in SIGNOFF OPEN with 79 of 80 spec items met, the one failure
-  (`zc_drift_hot`) listed in `signoff/pending`, and its three planted faults
-  caught. `signoff run signoff/zc.toml` ended in SIGNOFF PASS, and 212 unit
-  tests passed. The whole run took 116 minutes of wall time and 395.7 CPU
-  minutes summed over every simulation, over the 60 minutes and 200 CPU
-  minutes CI aims at (`ci_wall_time` and `cpu_time` in `signoff/pending`).
-  The same CI at 9ff057b, before the step guard was keyed to the on-time
-  trips, met the same 79 items in 124 minutes and 435.2 CPU minutes, with
-  up to four runs of other work beside it in its last hour. CI has not been
-  run held to two cores: with 395.7 CPU minutes it would need at least
-  198 minutes there, over the 120 allowed.
-- `make drift-room` at 9ff057b (the zero comparator trimmed at 27 C and read
+- The CI run is `.ci/run` on a clean clone at c1e541d, started with an empty
+  HOME on all eight cores, with no other simulation running (the transistor
+  run of rising at the slow corner, below, was held stopped from before CI
+  started until it ended).
+  `signoff run signoff/ticos.toml` ended in SIGNOFF OPEN with 82 of 83 spec
+  items met, the one failure (`zc_drift_hot`) listed in `signoff/pending`,
+  and its three planted faults caught. `signoff run signoff/zc.toml` ended
+  in SIGNOFF PASS, and 252 unit tests passed. The whole run took 47.5
+  minutes of wall time (2847 s) and 337.0 CPU minutes summed over every
+  simulation: within the 60 minutes CI aims at on eight cores, and over the
+  200 CPU minutes it aims at (`cpu_time` in `signoff/pending`). CI has not
+  been run held to two cores, where 337.0 CPU minutes need at least 169
+  minutes, over the 120 allowed (`ci_wall_time`).
+- `make load-step` (the specification's load step on transistors at typ):
+  its transistor run, `signoff run crossings/load_step.toml` at 215428e,
+  ended in SIGNOFF PASS; the model's side of the comparison was run at
+  c1e541d. Both are under Model.
+- `signoff sim signoff/ticos.toml rising --corner slow`, the run that
+  `make corners` adds for the slow corner's start on transistors, at
+  215428e; `doc/corners.rst` records it.
+- `make drift-room` at c1e541d (the zero comparator trimmed at 27 C and read
   at both ends, 30 samples at each of typ, slow and fast) ended in SIGNOFF
   PASS.
 - `make start-from-zero` at 440742b (10 mA at the fast corner, 117 CPU
@@ -61,9 +67,13 @@ of kind models.
 
 ### Converter
 
-CI runs steady1, steady10, steady20, steady30 and rising at typ, slow and
-fast, and steady1 and steady20 once more at the slow corner at 3.3 V, where
-the efficiency rows hold. Every figure below is from the CI run. The slow
+CI runs steady1, steady10 and steady30 at typ, slow and fast, steady20 at typ
+and fast, rising (10 mA from 1.0 V) at typ and fast, and steady1 and steady20
+once more at the slow corner at 3.3 V, where the efficiency rows hold. The
+start at the slow corner is judged in CI on the model (`startup_model`, the
+`model_start` bench at every corner), because its transistor record, about
+200 back-to-back pulses at 2.5 V, is too long for CI; `make corners` runs it
+on transistors. Every figure below is from the CI run. The slow
 corner is ss at 2.5 V and -20 C, and the efficiency rows at the slow corner
 (`efficiency_1ma_slow`, `efficiency_20ma_slow`) are read at ss, 3.3 V and
 -20 C. Below 3 V the converter decks carry a step guard, part of the bench
@@ -74,7 +84,7 @@ keyed to the on-time trips").
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
 | function_typ, deviation from 1.2 V at 20 mA | at most 2% | 0.157% |  |  | met |
-| function, the same at every corner | at most 2% | 0.157% | 0.096% | 0.161% | met |
+| function, the same at 30 mA at every corner | at most 2% | 0.134% | 0.125% | 0.138% | met |
 | vout_mean_10ma | 1.176 to 1.224 V | 1.2007 V | 1.2002 V | 1.2007 V | met |
 | vout_mean_30ma | 1.176 to 1.224 V | 1.2003 V | 1.2002 V | 1.2003 V | met |
 | ripple_1ma | at most 20 mV | 2.64 mV | 1.70 mV | 2.68 mV | met |
@@ -86,11 +96,24 @@ keyed to the on-time trips").
 | efficiency_20ma, 3.3 V | at least 72% | 87.9% |  | 88.0% | met |
 | efficiency_20ma_slow, 3.3 V | at least 72% |  | 85.9% (3.3 V) |  | met |
 | controller_current at 1 mA | at most 30 uA | 16.3 uA |  |  | met |
-| startup, 10 mA from 1.0 V, held 5 us | at most 100 us | 17.8 us | 28.6 us | 19.2 us | met |
+| startup, 10 mA from 1.0 V, held 5 us, transistors | at most 100 us | 16.6 us |  | 18.0 us | met |
+| startup_model, the same on the model | at most 100 us | 17.2 us | 28.7 us | 16.3 us | met |
+| rising_current, largest inductor current of the start, transistors (own row) | at most 300 mA | 213.8 mA |  | 207.6 mA | met |
+| model_start_current, the same on the model (own row) | at most 300 mA | 195.6 mA | 118.5 mA | 223.4 mA | met |
 
 ripple_1ma_stretch and ripple_30ma_stretch (at most 10 mV) and
 efficiency_20ma_stretch (at least 85%) are stretch rows, printed and not
 judged; the figures above meet them.
+
+In the rising state (rising bench, 10 mA from 1.0 V) the inductor current
+never returns to zero: at typ the pulses run from a trough of 26.6 to
+31.3 mA to a peak of at most 213.8 mA, 86 pulses over 19.3 us from `run`
+to the first release of the error comparator; at fast from 18.4 to 23.3 mA
+to at most 207.6 mA, 91 pulses. The trough is the zero comparator's
+(Operation). The model gives the same start within 10% on the settling time
+and the currents at both corners, in the same CI run (Model below, and
+`doc/model.rst`). At the slow corner the model settles in 28.7 us with a
+peak of 118.5 mA, 231 pulses.
 
 The start from 0 V runs outside CI. `make start-from-zero` at 440742b
 (10 mA at the fast corner, extracted core, 117 CPU minutes) ended in SIGNOFF
@@ -143,7 +166,7 @@ the switching frequency at the typical corner is 50 kHz at 1 mA, 499 kHz at
 | zc_decide, zout settled after a trim step at half an LSB | at most 500 ns (half the 1 MHz clock) | 283 ns (slow) | met |
 | cal_fault with vcal open, no ibias, avdd ramping | raised, mid-code, run high | raised, 16, run high at every corner | met |
 
-Each figure is from the CI run at 8e2c857 and is the worst over typ, slow
+Each figure is from the CI run at c1e541d and is the worst over typ, slow
 and fast unless a corner is named, and the mismatch rows take 30 fixed-seed samples at each corner. The hot
 drift row is open and stands in `signoff/pending`. The section on temperature
 below gives its cause.
@@ -169,18 +192,23 @@ fringe estimate on extracted devices (`pre_layout=0`), and at the slow corner,
 where the switch's gate drive is lowest, that outweighs the wiring.
 
 CI prints the time of every ngspice run, its budget by bench (`.ci/budget`,
-512 minutes planned) against what each bench spent, and the CPU time summed
-over every simulation. In the CI run above the sum was 395.7 minutes. The
-analysis times of the 17 converter runs add up to 352.0 minutes (rising's
-three 169.3, 89.1 of them at the slow corner at 2.5 V), the cal bench's 90
-samples to 33.4 and the model bench to 5.7; they count elapsed time, so
-they include the time a run waited for a core while nine shared eight. The wall time was 116 minutes, because the rising run at
-the slow corner, the longest, starts 25 minutes in: signoff queues runs
-in the order of the locked rows. Both are over what CI aims at (200 CPU
-minutes, 60 minutes on eight cores), and stand as `cpu_time` and
-`ci_wall_time` in `signoff/pending`. `doc/failures.rst` ("Every converter
-bench back in CI") gives each converter run's record, pulses, points and
-minutes, and the levers tried.
+427 minutes planned) against what each bench spent, the model's rising state
+against the transistors' (`make compare`), and the CPU time summed over every
+simulation. In the CI run above the sum was 337.0 minutes. The analysis
+times of the 15 converter runs add up to 254.9 minutes (rising's two 87.6:
+44.4 at typ and 43.2 at fast), the cal bench's 93 runs to 36.6,
+`model_start`'s three to 3.8 and the model bench to 5.8; they count elapsed
+time, so they include any time a run waited for a core. The wall time was
+47.5 minutes, and rising at typ decides it: the lock's first row
+(`startup`) starts both rising runs at once, every other run fits on the
+other six cores within their 44 minutes, and after rising at typ ended the
+planted faults and the zc configuration took about two minutes more. The
+CPU sum stays over the 200 minutes CI aims at (`cpu_time` in
+`signoff/pending`), and on two cores CI would need at least 169 minutes,
+over the 120 allowed (`ci_wall_time`). `doc/failures.rst` ("Every converter
+bench back in CI", "CI past 120 minutes: the slow corner's rising record")
+gives each converter run's record, pulses, points and minutes, and the
+levers tried.
 
 The block benches were also run once at four crossings that the locked corners
 leave out: ss at 3.3 V and -20 C, ff at 2.5 V and 100 C, and each process with
@@ -206,7 +234,7 @@ corner.
 | flow_violations | 0 | 0 | met |
 
 The block is 119.8 um square with 172 cells (26 flip-flops). The flow and its
-timing took 176 s of CPU time on one core, which the CI run now adds.
+timing took 97 s of CPU time on one core in the CI run.
 
 ### Model
 
@@ -216,7 +244,7 @@ delay, and the body diode from block runs at the corner, and runs the
 specification's filter with the load as a current. `make model` runs its
 command bench at typ, which also simulates the whole converter on transistors
 at 10 mA for the switching frequency. The figures below are from the model
-bench of the CI run, which spent 5.7 minutes in ngspice, most of it in the
+bench of the CI run, which spent 5.8 minutes in ngspice, most of it in the
 transistor run.
 
 | Figure | typ | From |
@@ -225,8 +253,28 @@ transistor run.
 | switching frequency at 10 mA | 499.3 kHz | transistors, extracted core |
 | undershoot, 1 to 20 mA in 1 us | 1.36 mV | model |
 | efficiency at 10 mA | 90.0% (87.7% on transistors) | model |
-| start from 0 V at 10 mA: peak inductor current, settling within 2% | 206 mA, 107.5 us | model |
+| start from 0 V at 10 mA: peak inductor current, settling within 2% | 207 mA, 107.3 us | model |
 | zero and error comparator threshold jitter | 0.076 and 0.012 mV rms | estimate from `.noise` |
+
+`model_start` runs the same blocks at every corner and then the model from
+1.0 V at 10 mA, as the rising bench runs the transistors, for `startup_model`
+(Converter, above). `make compare`, which CI runs, holds it against the
+rising bench at typ and fast from the same run; `make load-step` runs the
+specification's load step on transistors at typ and the model stepped at
+the same phase. Goals: settling time within 15%, the rising state's currents
+within 20%, the undershoot within 30%. Each figure below is the model's
+difference from the transistors in percent of the transistor figure; the CI
+run at c1e541d for the rising state, and for the step the transistor run at
+215428e against the model at c1e541d. The model met every goal as it stood,
+so it was not changed.
+
+| Figure | typ | fast |
+|---|---|---|
+| settling time (model, transistors) | +3.3% (17.2, 16.6 us) | -9.1% (16.3, 18.0 us) |
+| rising state's peak current | -8.5% (195.6, 213.8 mA) | +7.6% (223.4, 207.6 mA) |
+| rising state's lowest trough | +6.2% (28.2, 26.6 mA) | +7.3% (19.8, 18.4 mA) |
+| rising state's highest trough | +5.0% (32.9, 31.3 mA) | +5.5% (24.6, 23.3 mA) |
+| undershoot, 1 to 20 mA in 1 us, at the transistor run's phase | -10.5% (1.36, 1.52 mV) |  |
 
 `model_params` runs the same blocks and the model without the transistor run
 (about 2 CPU minutes), and its `model_dead_time` row holds the dead zone that
@@ -287,7 +335,7 @@ reads 10.75 to 21.55 mV at 100 C, 5 of the 30 outside. This is open
 (`zc_drift_hot` in `signoff/pending`).
 
 A part trimmed at 27 C stays inside the window at both ends. `make drift-room`
-at 9ff057b (30 samples at each of typ, slow and fast, extracted zero
+at c1e541d (30 samples at each of typ, slow and fast, extracted zero
 comparator core, SIGNOFF PASS) reads 13.35 to 16.45 mV at -20 C and 11.96 to 18.25 mV at 100 C
 over the 90 samples. A reset release at room temperature therefore holds the
 threshold over the whole range; one at either end may not.
@@ -344,7 +392,10 @@ everything that failed is listed in `signoff/pending`.
 
 ```
 make typ        # steady and rising converter runs at the typical corner, figures printed
-make corners    # the converter benches at every corner their rows name, figures printed, as CI runs them
+make corners    # the converter benches at every corner their rows name, figures printed, as CI runs them,
+                # and rising at the slow corner on transistors (about 90 minutes of one core)
+make compare    # the model's rising state against the transistors', from the last signoff run's folders
+make load-step  # the load step on transistors at typ, then the model stepped at its phase
 make test       # builds the logic, runs the unit tests and signoff run on every configuration
 make mc         # the calibration bench with 30 fixed-seed mismatch samples
 make logic      # the calibration logic's cocotb testbench and reset test in Icarus Verilog
@@ -357,7 +408,7 @@ make layout     # draws the zero comparator's matched core into build/layout/zc_
 make cal        # make logic and make flow
 make flow       # zc_cal through the stock OpenROAD flow into build/flow, slack and route violations printed
 make flow-png   # the routed block's picture, doc/zc_cal_routed.png
-make datasheet  # doc/datasheet.rst and its plots from the CI run, its model bench and the drift-room run (needs matplotlib)
+make datasheet  # doc/datasheet.rst and its plots from the CI run, its model bench, the drift-room and the load-step runs (needs matplotlib)
 ```
 
 ngspice 45 with d_cosim, Verilator, Icarus Verilog 13, Python 3 with NumPy,
