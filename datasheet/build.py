@@ -330,10 +330,7 @@ def model_start(params, iload=10e-3, stop=160e-6):
 def model_step(params, low=1e-3, high=20e-3, edge=1e-6, after=30e-6):
     """The load step at the phase that gave the model bench its undershoot."""
     worst, drops, level = model.load_step(params, low, high, edge)
-    converter = model.steady_start(params, low)
-    converter.run_until(lambda c: model.whole_cycles(c, 2) is not None, 2e-3, "two whole cycles")
-    window = model.whole_cycles(converter, 2)
-    period = window[-1]["time"] - window[-2]["time"]
+    converter, _, _, period = model.step_ready(params, low)
     when = converter.time + period * int(np.argmax(drops)) / len(drops)
     converter.load = model.Load([(0.0, low), (when, low), (when + edge, high)])
     converter.advance(when + after)
@@ -380,9 +377,8 @@ def step_comparison(model_log, step_folder):
 
 
 def comparison_row(corner, name, ours, theirs, difference, goal):
-    met = "" if goal is None else ("within" if abs(difference) <= goal else "missed")
     return [corner, f"``{name}``", f"{ours:.4g}", f"{theirs:.4g}", f"{difference:+.1f}",
-            "" if goal is None else f"{goal:g}", met]
+            "" if goal is None else f"{goal:g}", compare.verdict(difference, goal)]
 
 
 # Plots

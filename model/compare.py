@@ -66,10 +66,17 @@ def step(model_figures, transistor_figures):
             ("worst_phase_undershoot_mv", 1e3 * worst, theirs, difference(1e3 * worst, theirs), None)]
 
 
+def verdict(difference, goal):
+    """'within' or 'missed' the goal on the difference's size, or '' with no goal."""
+    if goal is None:
+        return ""
+    return "within" if abs(difference) <= goal else "missed"
+
+
 def table(rows):
     lines = [f"{'figure':<26} {'model':>10} {'transistors':>12} {'difference %':>13} {'goal %':>7}"]
     for name, ours, theirs, diff, goal in rows:
-        mark = "" if goal is None else ("" if abs(diff) <= goal else "  missed")
+        mark = "  missed" if verdict(diff, goal) == "missed" else ""
         lines.append(f"{name:<26} {ours:>10.4g} {theirs:>12.4g} {diff:>+13.1f} "
                      f"{'-' if goal is None else f'{goal:g}':>7}{mark}")
     return "\n".join(lines)

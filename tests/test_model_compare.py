@@ -38,6 +38,14 @@ def test_rising_rows_have_known_answers():
     assert rows["rising_peak_ma"][2] == 0.0
 
 
+def test_verdict_on_either_side_and_at_the_goal():
+    assert compare.verdict(15.0, 15.0) == "within"
+    assert compare.verdict(-15.0, 15.0) == "within"
+    assert compare.verdict(15.1, 15.0) == "missed"
+    assert compare.verdict(-15.1, 15.0) == "missed"
+    assert compare.verdict(100.0, None) == ""
+
+
 def test_table_marks_a_miss_on_either_side():
     text = compare.table([("a", 23.1, 20.0, compare.difference(23.1, 20.0), 15.0),
                           ("b", 16.9, 20.0, compare.difference(16.9, 20.0), 15.0),
