@@ -425,11 +425,57 @@ simulation. The earlier run on the schematic core took 12.4 minutes of CPU
 time (726 s of ngspice analysis, of which ctrl_block takes 219 s and zc_trim
 210 s).
 
+The rising state at the slow corner on transistors
+--------------------------------------------------
+
+``make corners`` runs the converter benches at every corner their rows name,
+as CI does, and then ``signoff sim signoff/ticos.toml rising --corner slow``:
+10 mA from the 1.0 V precharge at ss, 2.5 V and -20 C, about 190
+back-to-back pulses, a record too long for CI. CI judges that corner's start
+on the model (``startup_model``, the ``model_start`` bench). The last run of
+it was ``signoff sim signoff/ticos.toml rising --corner slow`` at 215428e,
+whose rising deck, cells and figures are those of c1e541d (zero comparator
+core extracted, the rest schematic). ``startup`` would be met there: 26.8 us
+against 100 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Transistors, slow
+     - Model, slow (CI run at c1e541d)
+     - Difference
+   * - ``settle_us``, end of calibration to within 2% for 5 us
+     - 26.84 us
+     - 28.68 us
+     - +6.8%
+   * - ``rising_peak_ma``, largest inductor current of the rising state
+     - 133.0 mA
+     - 118.5 mA
+     - -10.9%
+   * - ``il_trough_ma``, ``il_trough_max_ma``, the troughs
+     - 21.27 to 25.98 mA
+     - 22.37 to 27.12 mA
+     - +5.1%, +4.4%
+   * - ``rising_pulses``, from ``run`` to the first sleep zone
+     - 190, over 30.8 us
+     - 231, over 32.8 us
+     - +21.6%
+
+The model is within the goals that doc/model.rst sets at typ and fast (15% on
+the settling time, 20% on the currents) here too, and it has more pulses
+because its peak, and the charge of each pulse with it, is lower. The run
+took 365,902 accepted time points (161,856 rejected, 1,656,559 Newton
+iterations) and 86.4 CPU minutes on one core. It shared the machine with
+up to three other converter runs for its first 40 minutes and was then held
+stopped for about 51 minutes while the CI run at c1e541d ran, so ngspice's
+analysis time (8,206 s) counts that pause and is not its cost.
+
 What was not run
 ----------------
 
 - The converter benches (steady1, steady10, steady20, steady30, rising) and the
-  locked rows of the specification.
+  locked rows of the specification at the crossings.
 - The calibration fault benches (cal_open_vcal, cal_no_ibias, cal_avdd_ramp).
 - Mismatch. Every crossing is one nominal sample, so the 30-sample rows
   (``ec_offset``, ``zc_threshold``, ``zc_spread``) are not run here.

@@ -356,6 +356,13 @@ than the settling time. The model's peak is lower than the transistors' at
 typ and higher at fast, and the charge of each pulse with it, so the model
 needs more pulses at typ and fewer at fast; no goal is set on the count.
 
+At the slow corner, which CI judges on the model alone, the transistor run
+of ``make corners`` (``signoff sim signoff/ticos.toml rising --corner slow``
+at 215428e) against ``model_start`` at slow from the CI run at c1e541d: the
+settling time +6.8% (28.68 against 26.84 us), the peak -10.9% (118.5 against
+133.0 mA), the troughs +5.1% and +4.4%, and 231 pulses against 190
+(``doc/corners.rst``).
+
 The CI run at c1e541d (``make compare`` in ``.ci/run``) gave the same
 figures to the digit at both corners, because its runs are the same decks and
 the same model with nothing changed in them.
