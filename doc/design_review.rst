@@ -113,8 +113,8 @@ the case stands in ``signoff/pending``.
      - Row ``sleep_ring``. The ring is damped. Every converter bench runs in
        CI at each corner its rows name (D8), and ``.ci/run`` prints the
        budget of ``.ci/budget`` against the time each bench spent, the CPU
-       time summed over every simulation and the wall time: 337.0 CPU
-       minutes and 47.5 minutes of wall time in the CI run at c1e541d on
+       time summed over every simulation and the wall time: 297.6 CPU
+       minutes and 41.0 minutes of wall time in the CI run at 44955fe on
        eight cores, within the 60 minutes aimed at there and over the 200
        CPU minutes (``cpu_time``); CI has not been run on two cores
        (``ci_wall_time``).
@@ -251,10 +251,10 @@ the names given.
      - Every converter bench back in ``signoff/ticos.toml`` at each corner
        its rows name, on cheaper runs (KLU, shorter records, no duplicate
        runs at typ and fast, a step guard keyed to the on-time trips).
-     - The CI run at c1e541d in the README, which judges every converter row
+     - The CI run at 44955fe in the README, which judges every converter row
        at each corner it names and meets each, with the slow corner's start
-       on the model (E2). Its 337.0 CPU minutes stay over the 200 aimed at
-       (``cpu_time``); its 47.5 minutes of wall time on eight cores are
+       on the model (E2). Its 297.6 CPU minutes stay over the 200 aimed at
+       (``cpu_time``); its 41.0 minutes of wall time on eight cores are
        within the 60 aimed at, and CI has not been run on two cores
        (``ci_wall_time``).
 
@@ -289,7 +289,7 @@ cores, and its converter records were read again. No requirement was eased.
        project's own bounds the current.
      - Rows ``rising_current`` (``rising.il_peak_ma``, at most 300 mA, typ
        and fast) and ``model_start_current`` (the model, every corner). In
-       the CI run at c1e541d the rising state at typ ran from a trough of
+       the CI run at 44955fe the rising state at typ ran from a trough of
        26.6 to 31.3 mA to a peak of 213.8 mA, and at fast from 18.4 to
        23.3 mA to 207.6 mA; the model peaked at 223.4 mA at fast and 118.5 mA
        at slow. The README's Operation section, the datasheet's introduction
@@ -304,9 +304,9 @@ cores, and its converter records were read again. No requirement was eased.
        transistor start in ``make corners``; ``function`` on steady30, so
        steady20 leaves the slow corner at 2.5 V; the project's rows ordered
        longest first.
-     - The CI run at c1e541d (``.ci/run`` on a clean clone, eight cores):
-       47.5 minutes of wall time, decided by rising at typ (44.4 minutes,
-       started first), with ``startup`` met at typ and fast (16.6 and
+     - The CI run at 44955fe (``.ci/run`` on a clean clone, eight cores):
+       41.0 minutes of wall time, decided by rising at typ (38.6 minutes,
+       started first; 47.5 and 44.4 in the run at c1e541d before it), with ``startup`` met at typ and fast (16.6 and
        18.0 us) and ``startup_model`` at every corner (28.7 us at slow).
        The transistor run at the slow corner is in ``make corners`` and
        ``doc/corners.rst``. On two cores CI has not been run
@@ -320,9 +320,11 @@ cores, and its converter records were read again. No requirement was eased.
        with a transistor step at typ (``model/compare.py``, ``make compare``,
        ``make load-step``).
      - doc/model.rst, "Against the transistors", and the datasheet. In the
-       CI run at c1e541d (``make compare``) the model's settling time was
+       CI run at 44955fe (``make compare``) the model's settling time was
        within 3.3% at typ and 9.1% at fast and its peak and trough currents
        within 8.5%; its undershoot at the transistor step's phase
        (``make load-step``, transistors at 215428e) was 10.5% below the
-       transistors'. The model was not changed.
+       transistors'. At the slow corner the transistor run of ``make
+       corners`` and the model agree within 11% (doc/corners.rst). The model
+       was not changed.
 

@@ -1049,7 +1049,9 @@ records. rising's load now comes on with the rising state, from the 1.0 V
 precharge, so its record holds the start at 10 mA as the row states it.
 
 The CI run at c1e541d on a clean clone, all eight cores, took 47.5 minutes
-of wall time and 337.0 CPU minutes. rising at typ (44.4 minutes of analysis)
-and at fast (43.2) started first and decided the wall time; the 13 steady
-runs, the 93 calibration runs and the rest fitted on the other six cores in
-that time. The model's start at the three corners took 3.8 minutes in all.
+of wall time and 337.0 CPU minutes, and the one at 44955fe, with the same
+figures, 41.0 minutes and 297.6 CPU minutes. In both, rising at typ (44.4 and
+38.6 minutes of analysis) and at fast (43.2 and 37.2) started first and
+decided the wall time; the 13 steady runs, the 93 calibration runs and the
+rest fitted on the other six cores in that time. The model's start at the
+three corners took 3.8 minutes in all.

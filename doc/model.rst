@@ -363,9 +363,9 @@ settling time +6.8% (28.68 against 26.84 us), the peak -10.9% (118.5 against
 133.0 mA), the troughs +5.1% and +4.4%, and 231 pulses against 190
 (``doc/corners.rst``).
 
-The CI run at c1e541d (``make compare`` in ``.ci/run``) gave the same
-figures to the digit at both corners, because its runs are the same decks and
-the same model with nothing changed in them.
+The CI runs at c1e541d and 44955fe (``make compare`` in ``.ci/run``) gave
+the same figures to the digit at both corners, because their runs are the
+same decks and the same model with nothing changed in them.
 
 The load step, 1 to 20 mA with a 1 us edge at typ: ``signoff run
 crossings/load_step.toml`` at 215428e (transistors, zero comparator core

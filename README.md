@@ -33,19 +33,21 @@ comparator, supply-independent delay units and blanking added.
 The figures below come from one CI run and, where named, from runs outside
 CI, all on the same circuits.
 
-- The CI run is `.ci/run` on a clean clone at c1e541d, started with an empty
-  HOME on all eight cores, with no other simulation running (the transistor
-  run of rising at the slow corner, below, was held stopped from before CI
-  started until it ended).
+- The CI run is `.ci/run` on a clean clone at 44955fe, started with an
+  empty HOME on all eight cores, with no other simulation running.
   `signoff run signoff/ticos.toml` ended in SIGNOFF OPEN with 82 of 83 spec
   items met, the one failure (`zc_drift_hot`) listed in `signoff/pending`,
   and its three planted faults caught. `signoff run signoff/zc.toml` ended
-  in SIGNOFF PASS, and 252 unit tests passed. The whole run took 47.5
-  minutes of wall time (2847 s) and 337.0 CPU minutes summed over every
+  in SIGNOFF PASS, and 253 unit tests passed. The whole run took 41.0
+  minutes of wall time (2461 s) and 297.6 CPU minutes summed over every
   simulation: within the 60 minutes CI aims at on eight cores, and over the
   200 CPU minutes it aims at (`cpu_time` in `signoff/pending`). CI has not
-  been run held to two cores, where 337.0 CPU minutes need at least 169
-  minutes, over the 120 allowed (`ci_wall_time`).
+  been run held to two cores, where 297.6 CPU minutes need at least 149
+  minutes, over the 120 allowed (`ci_wall_time`). The CI run before it, at
+  c1e541d (the same circuits, benches and model; only the comparison's
+  verdict helper and the docs changed since), gave every figure to the digit
+  the same, in 47.5 minutes and 337.0 CPU minutes, with the transistor run of
+  rising at the slow corner (below) held stopped throughout.
 - `make load-step` (the specification's load step on transistors at typ):
   its transistor run, `signoff run crossings/load_step.toml` at 215428e,
   ended in SIGNOFF PASS; the model's side of the comparison was run at
@@ -170,7 +172,7 @@ the switching frequency at the typical corner is 50 kHz at 1 mA, 499 kHz at
 | zc_decide, zout settled after a trim step at half an LSB | at most 500 ns (half the 1 MHz clock) | 283 ns (slow) | met |
 | cal_fault with vcal open, no ibias, avdd ramping | raised, mid-code, run high | raised, 16, run high at every corner | met |
 
-Each figure is from the CI run at c1e541d and is the worst over typ, slow
+Each figure is from the CI run at 44955fe and is the worst over typ, slow
 and fast unless a corner is named, and the mismatch rows take 30 fixed-seed samples at each corner. The hot
 drift row is open and stands in `signoff/pending`. The section on temperature
 below gives its cause.
@@ -198,17 +200,17 @@ where the switch's gate drive is lowest, that outweighs the wiring.
 CI prints the time of every ngspice run, its budget by bench (`.ci/budget`,
 427 minutes planned) against what each bench spent, the model's rising state
 against the transistors' (`make compare`), and the CPU time summed over every
-simulation. In the CI run above the sum was 337.0 minutes. The analysis
-times of the 15 converter runs add up to 254.9 minutes (rising's two 87.6:
-44.4 at typ and 43.2 at fast), the cal bench's 93 runs to 36.6,
-`model_start`'s three to 3.8 and the model bench to 5.8; they count elapsed
+simulation. In the CI run above the sum was 297.6 minutes. The analysis
+times of the 15 converter runs add up to 231.0 minutes (rising's two 75.7:
+38.6 at typ and 37.2 at fast), the cal bench's 93 runs to 28.5,
+`model_start`'s three to 3.8 and the model bench to 4.5; they count elapsed
 time, so they include any time a run waited for a core. The wall time was
-47.5 minutes, and rising at typ decides it: the lock's first row
+41.0 minutes, and rising at typ decides it: the lock's first row
 (`startup`) starts both rising runs at once, every other run fits on the
-other six cores within their 44 minutes, and after rising at typ ended the
-planted faults and the zc configuration took about two minutes more. The
+other six cores within their 38 minutes, and after rising at typ ended the
+planted faults and the zc configuration took under two minutes more. The
 CPU sum stays over the 200 minutes CI aims at (`cpu_time` in
-`signoff/pending`), and on two cores CI would need at least 169 minutes,
+`signoff/pending`), and on two cores CI would need at least 149 minutes,
 over the 120 allowed (`ci_wall_time`). `doc/failures.rst` ("Every converter
 bench back in CI", "CI past 120 minutes: the slow corner's rising record")
 gives each converter run's record, pulses, points and minutes, and the
@@ -238,7 +240,7 @@ corner.
 | flow_violations | 0 | 0 | met |
 
 The block is 119.8 um square with 172 cells (26 flip-flops). The flow and its
-timing took 97 s of CPU time on one core in the CI run.
+timing took 79 s of CPU time on one core in the CI run.
 
 ### Model
 
@@ -248,7 +250,7 @@ delay, and the body diode from block runs at the corner, and runs the
 specification's filter with the load as a current. `make model` runs its
 command bench at typ, which also simulates the whole converter on transistors
 at 10 mA for the switching frequency. The figures below are from the model
-bench of the CI run, which spent 5.8 minutes in ngspice, most of it in the
+bench of the CI run, which spent 4.5 minutes in ngspice, most of it in the
 transistor run.
 
 | Figure | typ | From |
@@ -268,8 +270,8 @@ specification's load step on transistors at typ and the model stepped at
 the same phase. Goals: settling time within 15%, the rising state's currents
 within 20%, the undershoot within 30%. Each figure below is the model's
 difference from the transistors in percent of the transistor figure; the CI
-run at c1e541d for the rising state, and for the step the transistor run at
-215428e against the model at c1e541d. The model met every goal as it stood,
+run at 44955fe for the rising state (c1e541d's gave the same), and for the
+step the transistor run at 215428e against the model at c1e541d. The model met every goal as it stood,
 so it was not changed.
 
 | Figure | typ | fast |
