@@ -209,7 +209,9 @@ the names given.
      - high
      - Hold ng at ground and keep every hv device within its gate voltage
        maximum.
-     - Not built (``sw_undershoot``).
+     - Not built (``sw_undershoot``). The port tables give sw's measured
+       range, and the datasheet's Ports section states the PMOS's 4.18 V
+       gate to drain as open.
    * - D4
      - The logic's bridges drive the shifters from a parameter, so a run
        with vddl missing (S1) shows nothing.

@@ -354,7 +354,7 @@ threshold over the whole range; one at either end may not.
 | avdd | supply | 2.5 to 3.3 V | controller, apart from pvdd so its current can be measured |
 | vss | ground | 0 V | single ground, sensed by the zero comparator at the NMOS source |
 | vddl | supply | 1.2 V (1.08 to 1.32) | calibration logic and the low side of the level shifters |
-| sw | inout | -0.9 V to pvdd | switch node to the external inductor |
+| sw | inout | -1.5 V to pvdd (below -0.9 V for about 6 ns at each PMOS turn-off) | switch node to the external inductor |
 | vout | input | 1.2 V | output sense for the error comparator |
 | vref | input | 1.2 V | reference |
 | ibias | input | 1 uA | bias current, sunk into a diode-connected hv NMOS |
@@ -369,6 +369,19 @@ vddl, clk and rst_n must come from a supply and a source that are valid before
 reset release and do not depend on vout. vddl must never be tied to vout: with
 the output at 0 V the shifters hold the power stage off, the logic has no
 supply, `run` never rises and the converter can never start.
+
+avdd and pvdd must be within 2.5 to 3.3 V before reset release. A release while
+avdd still ramps ends the search with `cal_fault` high and mid-code
+(`cal_avdd_ramp`), so the converter starts on the untrimmed threshold in the
+fault mode, whose start from 0 V is open (`fault_mode_discharge` in
+`signoff/pending`).
+
+At each PMOS turn-off the power PMOS sees up to 4.18 V from gate to drain,
+against the kit's 3.3 V maximum for hv gates. This is open (`sw_undershoot` in
+`signoff/pending`). The sw range is from the review run of steady20 at typ
+(design review D3), and the 4.18 V from a copy of steady20 at bfcf8d2 that also
+wrote sw and pg (typ, the worst of the three corners), both on the schematic
+netlists with the zero comparator core extracted.
 
 ## Blocks
 
